@@ -1,0 +1,203 @@
+"""Bench pieces shared by the command benches: the core on its board, code sweeps and calibration."""
+
+import numpy as np
+
+from limqa import measure
+from limqa.spice import SimError
+
+F_RF = 915e6
+START_CAP = 7
+TAIL_CODES = range(32)
+CAP_CODES = range(16)
+SWEEP = (800e6, 1060e6, 521)
+FIT_SPAN = 0.04
+MAX_STEP = "27p"
+
+# The core goes first in every deck, so every run of a bench draws the same mismatch.
+CORE = ("xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref "
+        "tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az det limqa_core\n")
+
+BOARD = """\
+.include $ROOT/benches/lib/board.spice
+xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
+rsrc_p src_drive_p src_p 50
+rsrc_n src_drive_n src_n 50
+iref vdd iref 10u
+"""
+
+STATIC_PINS = ["tail4", "tail3", "tail2", "tail1", "tail0", "cap3", "cap2", "cap1", "cap0", "det_en", "az"]
+
+
+def bits(code, width):
+    return [(code >> k) & 1 for k in reversed(range(width))]
+
+
+def pin_sources(vdd, levels):
+    """Logic pins driven through 1 kohm, levels {pin: 0 or 1}."""
+    lines = []
+    for pin, level in levels.items():
+        lines.append(f"v{pin} {pin}_drive 0 dc {level * vdd}")
+        lines.append(f"r{pin} {pin}_drive {pin} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def code_levels(tail, cap, det_en=0, az=0):
+    levels = dict(zip(STATIC_PINS[:5], bits(tail, 5)))
+    levels.update(zip(STATIC_PINS[5:9], bits(cap, 4)))
+    levels.update(det_en=det_en, az=az)
+    return levels
+
+
+def alter_lines(vdd, levels):
+    return "".join(f"alter v{pin} dc = {level * vdd}\n" for pin, level in levels.items())
+
+
+def ac_body(setup, points, sweep=SWEEP):
+    """AC runs of the core for each (tail, cap) point, one wrdata file each."""
+    start, stop, count = sweep
+    first = code_levels(*points[0])
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", VTH_LINES.rstrip()]
+    for tail, cap in points:
+        control.append(alter_lines(setup.vdd, code_levels(tail, cap)).rstrip())
+        control.append(f"ac lin {count} {start} {stop}")
+        control.append("let h = (v(out_p)-v(out_n))/(v(in_p)-v(in_n))")
+        control.append(f"wrdata ac_t{tail:02d}_c{cap:02d}.dat h")
+    return (CORE + BOARD +
+            "vsup vdd 0 {vdd}\n"
+            "vsrc_p src_drive_p 0 dc 0 ac 0.5\n"
+            "vsrc_n src_drive_n 0 dc 0 ac 0.5 180\n" +
+            pin_sources(setup.vdd, first) +
+            ".control\n" + "\n".join(control) + "\n.endc\n")
+
+
+def ac_responses(setup, name, points, sweep=SWEEP):
+    setup.run(name, f"LIMQA {name}: NARROW AC over codes", ac_body(setup, points, sweep))
+    responses = {}
+    for tail, cap in points:
+        table = setup.table(f"ac_t{tail:02d}_c{cap:02d}.dat")
+        responses[(tail, cap)] = (table["frequency"].real, table["h"])
+    return responses
+
+
+def fit_near_peak(freq, response, span=FIT_SPAN):
+    centre = freq[np.argmax(np.abs(response))]
+    window = (freq > centre * (1 - span)) & (freq < centre * (1 + span))
+    return measure.fit_resonance(freq[window], response[window])
+
+
+def tail_sweep(setup, name, cap):
+    """Resonance per tail code at one capacitor code, from the AC poles."""
+    responses = ac_responses(setup, name, [(tail, cap) for tail in TAIL_CODES])
+    return {tail: fit_near_peak(*responses[(tail, cap)]) for tail in TAIL_CODES}
+
+
+def cap_sweep(setup, name, tail):
+    responses = ac_responses(setup, name, [(tail, cap) for cap in CAP_CODES])
+    return {cap: fit_near_peak(*responses[(tail, cap)]) for cap in CAP_CODES}
+
+
+def held_prediction(resonances):
+    onset = measure.onset_code(resonances)
+    if onset is None:
+        raise SimError("no tail code oscillates in the AC sweep")
+    return onset, max(onset - 2, 0)
+
+
+def choose_cap(setup, name):
+    """Capacitor code nearest 915 MHz at the held code predicted from the AC poles."""
+    onset, held = held_prediction(tail_sweep(setup, f"{name}_tail", START_CAP))
+    centres = {cap: r.f0 for cap, r in cap_sweep(setup, f"{name}_cap", held).items()}
+    return measure.best_cap_code(centres), centres
+
+
+# Calibration in the loop
+
+CLOCK_NS = 100
+RESET_NS = 300
+CAL_CYCLES = 72
+CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
+BURST_V = 0.02
+COSIM = '.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/limqa_cal_cosim"]\n'
+
+# one pair device of the LSB slice, printed by every run to show they share a mismatch draw
+VTH_PROBE = "@m.xcore.xnegm.xu0_0.xpair_p.msky130_fd_pr__nfet_01v8[vth]"
+VTH_LINES = f"op\nlet vth_probe = {VTH_PROBE}\necho vth_probe = $&vth_probe\n"
+
+
+def source_lines(tone_start_ns=None, tone_v=0.0):
+    """Differential source: calibration bursts from burst_env, and an optional tone."""
+    envelope = f"{BURST_V / 2}*v(burst_env)"
+    if tone_start_ns is not None:
+        envelope += f" + {tone_v / 2}*(time > {tone_start_ns}e-9)"
+    return (f"bsrc_p src_drive_p 0 v = ({envelope})*sin(2*pi*{F_RF}*time)\n"
+            f"bsrc_n src_drive_n 0 v = -({envelope})*sin(2*pi*{F_RF}*time)\n")
+
+
+def harness_lines(mode_source="dc {vdd}", reset_ns=RESET_NS):
+    return (".include $ROOT/benches/lib/cal_harness.spice\n" + COSIM +
+            "xcal clk rst_n start mode det tail4 tail3 tail2 tail1 tail0 det_en az burst_env "
+            "done error code4 code3 code2 code1 code0 vdd 0 limqa_cal_harness\n"
+            f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_NS // 2}n 1n 1n {CLOCK_NS // 2 - 1}n {CLOCK_NS}n)\n"
+            "rclk clk_drive clk 100\n"
+            f"vrst rst_drive 0 pwl(0 0 {reset_ns}n 0 {reset_ns + 1}n {{vdd}})\n"
+            "rrst rst_drive rst_n 100\n"
+            "vstart start_drive 0 0\n"
+            "rstart start_drive start 100\n"
+            f"vmode mode_drive 0 {mode_source}\n"
+            "rmode mode_drive mode 100\n")
+
+
+def read_code(figures, vdd, at=""):
+    """Held code from the code pins' levels, printed as code4{at} .. code0{at}."""
+    try:
+        levels = [figures[f"code{k}{at}"] for k in range(4, -1, -1)]
+    except KeyError as missing:
+        raise SimError(f"calibration run printed no {missing}") from None
+    code = 0
+    for level in levels:
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise SimError("a code pin sits between the rails")
+        code = 2 * code + (level > vdd / 2)
+    return code
+
+
+def pin_finds(at_ns, suffix=""):
+    pins = ["code4", "code3", "code2", "code1", "code0", "done", "error"]
+    return "".join(f"meas tran {pin}{suffix} find v({pin}) at={at_ns}n\n" for pin in pins)
+
+
+def logic_level(figures, name, vdd):
+    level = figures.get(name)
+    if level is None or 0.1 * vdd < level < 0.9 * vdd:
+        raise SimError(f"{name} is missing or between the rails")
+    return int(level > vdd / 2)
+
+
+def calibrate(setup, name, cap):
+    """One calibration transient with limqa_cal in d_cosim; returns the held code."""
+    levels = {pin: level for pin, level in code_levels(0, cap).items() if pin.startswith("cap")}
+    body = (CORE + BOARD +
+            "vsup vdd 0 {vdd}\n" +
+            harness_lines() + source_lines() +
+            pin_sources(setup.vdd, levels) +
+            ".option method=trap\n"
+            ".control\n" + VTH_LINES +
+            "save v(tank_p) v(tank_n) v(det) v(burst_env) v(done) v(error) v(det_en) v(az)"
+            " v(code4) v(code3) v(code2) v(code1) v(code0)\n"
+            f"tran 27p {CAL_END_NS}n 0 27p\n" +
+            pin_finds(CAL_END_NS - 20) +
+            ".endc\n")
+    figures = setup.run(name, "LIMQA calibration transient", body)
+    if "vth_probe" not in figures:
+        raise SimError("calibration run printed no vth_probe")
+    return {"code": read_code(figures, setup.vdd), "vth": figures["vth_probe"],
+            "done": logic_level(figures, "done", setup.vdd),
+            "error": logic_level(figures, "error", setup.vdd)}
+
+
+def sweep_vth(setup, name):
+    """The probe threshold printed by an AC sweep run, read back from its log."""
+    for line in (setup.rundir / f"{name}.log").read_text().splitlines():
+        if line.startswith("vth_probe ="):
+            return float(line.split("=")[1])
+    raise SimError(f"{name} printed no vth_probe")

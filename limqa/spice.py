@@ -1,0 +1,107 @@
+"""Running ngspice for the command benches, under signoff or on its own."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from limqa import kit
+
+ROOT = kit.ROOT
+LEAF_CELLS = ["limqa_bias", "limqa_gain", "limqa_negm", "limqa_capbank", "limqa_buffer", "limqa_detector"]
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class SimError(RuntimeError):
+    """ngspice failed, or left out a result the bench needs."""
+
+
+class Setup:
+    """Where the header and the cells come from: signoff's environment, or a corner by name."""
+
+    def __init__(self, corner=None, rundir=None):
+        self.signoff = "SIGNOFF_HEADER" in os.environ
+        if self.signoff:
+            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.rundir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = f".include {os.environ['SIGNOFF_HEADER']}\n"
+            self.cells = f".include {os.environ['SIGNOFF_NETLIST']}\n"
+        else:
+            self.corner = corner or "tt"
+            _, self.vdd, self.temp, _ = kit.corner(self.corner)
+            self.rundir = Path(rundir or ROOT / "build" / "sim" / self.corner)
+            self.header = kit.header(self.corner)
+            self.cells = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in LEAF_CELLS)
+        self.rundir.mkdir(parents=True, exist_ok=True)
+        (self.rundir / ".spiceinit").write_text(SPICEINIT)
+
+    def deck(self, title, body):
+        """A whole deck: title, kit, cells, core and the bench's own lines."""
+        body = body.replace("$ROOT", str(ROOT))
+        return (f"* {title}\n{self.header}{self.cells}"
+                f".include {ROOT}/cells/limqa_core.spice\n{body}\n.end\n")
+
+    def run(self, name, title, body):
+        """Run one deck; return the figures it printed. Raises SimError on any failure."""
+        path = self.rundir / f"{name}.sp"
+        path.write_text(self.deck(title, body))
+        log = self.rundir / f"{name}.log"
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.rundir,
+                                    stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0:
+            raise SimError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith(("error", "fatal")) or "simulation(s) aborted" in lowered \
+                    or "doanalyses:" in lowered or "timestep too small" in lowered:
+                raise SimError(f"{name}: {line.strip()} (see {log})")
+        figures = {}
+        for line in text.splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    figures[match[1]] = float(match[2])
+                except ValueError:
+                    pass
+        return figures
+
+    def table(self, filename):
+        return read_table(self.rundir / filename)
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A vector that appears twice in the header is complex (real then imaginary).
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimError(f"{path.name}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != len(names):
+        raise SimError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"{path.name} holds a non-finite value")
+    columns = {names[0]: data[:, 0]}
+    k = 1
+    while k < len(names):
+        if k + 1 < len(names) and names[k + 1] == names[k]:
+            columns[names[k]] = data[:, k] + 1j * data[:, k + 1]
+            k += 2
+        else:
+            columns[names[k]] = data[:, k]
+            k += 1
+    return columns
