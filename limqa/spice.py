@@ -51,10 +51,16 @@ class Setup:
         """Run one deck; return the figures it printed. Raises SimError on any failure."""
         path = self.rundir / f"{name}.sp"
         path.write_text(self.deck(title, body))
+        return self.run_file(path)
+
+    def run_file(self, path):
+        name = path.stem
         log = self.rundir / f"{name}.log"
         with open(log, "w") as out:
+            # nested includes name $ROOT, which ngspice takes from the environment
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.rundir,
-                                    stdout=out, stderr=subprocess.STDOUT)
+                                    stdout=out, stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, ROOT=str(ROOT)))
         text = log.read_text(errors="replace")
         if result.returncode != 0:
             raise SimError(f"{name}: ngspice exited with {result.returncode}, see {log}")

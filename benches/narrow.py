@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""NARROW bench: code sweeps from the AC poles, one calibration, then AC and a kick at the held code."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from limqa import bench, measure
+from limqa.spice import Setup, SimError
+
+FINE_POINTS = 2601
+KICK_NS = 10
+RECORD_US = 2.0
+
+
+def held_response(setup, tail, cap, centre):
+    """Fine AC around the resonance at the held code."""
+    sweep = (centre * 0.96, centre * 1.04, FINE_POINTS)
+    responses = bench.ac_responses(setup, "held_ac", [(tail, cap)], sweep)
+    return responses[(tail, cap)]
+
+
+def kick_body(setup, tail, cap):
+    """Zero input, a 0.5 ns differential current kick into the tank, then ring-down."""
+    return (bench.CORE + bench.BOARD +
+            "vsup vdd 0 {vdd}\n"
+            "vsrc_p src_drive_p 0 0\n"
+            "vsrc_n src_drive_n 0 0\n" +
+            bench.pin_sources(setup.vdd, bench.code_levels(tail, cap)) +
+            f"ikick tank_n tank_p pwl(0 0 {KICK_NS}n 0 {KICK_NS + 0.05}n 50u "
+            f"{KICK_NS + 0.5}n 50u {KICK_NS + 0.55}n 0)\n"
+            ".option method=trap\n"
+            ".control\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            "save v(tank_p) v(tank_n)\n"
+            f"tran 27p {RECORD_US + KICK_NS * 1e-3}u 0 27p\n"
+            "let ring = v(tank_p)-v(tank_n)\n"
+            "wrdata kick.dat ring\n"
+            ".endc\n")
+
+
+def decay_after_kick(setup, tail, cap):
+    setup.run("kick", "LIMQA narrow: kick at the held code", kick_body(setup, tail, cap))
+    table = setup.table("kick.dat")
+    time, ring = table["time"], table["ring"]
+    after = time > (KICK_NS + 1) * 1e-9
+    ring = ring - ring[0]
+    return measure.decay_time(time[after], ring[after])
+
+
+def report(name, figure, form):
+    """Print a figure, or say on stderr why it has none; a missing figure fails its row."""
+    try:
+        print(f"{name} = {form.format(figure())}")
+    except measure.MeasureError as failure:
+        print(f"narrow: no {name}: {failure}", file=sys.stderr)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--code", default="auto", help="auto runs the calibration, else a fixed tail code")
+    args = parser.parse_args()
+    setup = Setup(args.corner)
+    print(f"narrow bench at {setup.corner}, {setup.vdd} V, {setup.temp} C (schematic core)")
+
+    cap, centres = bench.choose_cap(setup, "start")
+    for code in (cap - 1, cap, cap + 1):
+        if code in centres:
+            label = {cap - 1: "below", cap: "chosen", cap + 1: "above"}[code]
+            print(f"fc_error_{label}_pct = {measure.fc_error_pct(centres[code]):.4f}")
+    print(f"cap_code = {cap}")
+
+    resonances = bench.tail_sweep(setup, "sweep", cap)
+    onset, predicted = bench.held_prediction(resonances)
+    print(f"onset_code = {onset}")
+    report("gm_step", lambda: measure.gm_step(resonances, onset) * 1e6, "{:.2f}")
+
+    if args.code == "auto":
+        result = bench.calibrate(setup, "calibration", cap)
+        held = result["code"]
+        print(f"done = {result['done']}")
+        print(f"error = {result['error']}")
+        print(f"cal_code = {held}")
+        print(f"vth_draw_difference_uv = {abs(result['vth'] - bench.sweep_vth(setup, 'sweep')) * 1e6:.3f}")
+        if not result["done"]:
+            raise SimError("calibration did not finish")
+    else:
+        held = int(args.code)
+    print(f"code_margin = {onset - held}")
+
+    freq, response = held_response(setup, held, cap, resonances[held].f0)
+    f_peak, gain_db = measure.peak(freq, np.abs(response))
+    print(f"gain_db = {gain_db:.3f}")
+    print(f"fc_error_pct = {measure.fc_error_pct(f_peak):.4f}")
+    report("q", lambda: measure.q_from_3db(freq, np.abs(response)), "{:.2f}")
+    report("decay_us", lambda: decay_after_kick(setup, held, cap) * 1e6, "{:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, measure.MeasureError) as failure:
+        print(f"narrow: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Whole-circuit bench: supply ramp, reset, calibration in d_cosim, a 915 MHz tone in NARROW, then WIDE."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from limqa import bench, measure, netlist
+from limqa.spice import ROOT, LEAF_CELLS, Setup, SimError
+
+# timeline in ns
+RAMP = 500
+RESET = 1500
+CAL_DONE = RESET + (bench.CAL_CYCLES + 3) * bench.CLOCK_NS
+TONE = CAL_DONE + 100
+GAIN_WINDOW = (TONE + 600, TONE + 800)
+NARROW_WINDOW = (TONE + 400, TONE + 800)
+WIDE = TONE + 900
+WIDE_WINDOW = (WIDE + 300, WIDE + 600)
+END = WIDE_WINDOW[1] + 10
+
+# -70 dBm available from the 100 ohm source keeps the tank linear at Q of 150
+TONE_V = 2 * math.sqrt(8 * 100 * 1e-10) / 2
+
+
+def stressed_devices():
+    """Transistors on the tank nets, and every device of the slices and the bank."""
+    files = [ROOT / "cells" / f"{cell}.spice" for cell in LEAF_CELLS + ["limqa_core"]]
+    subckts = netlist.read_subckts(files)
+    ports = subckts["limqa_core"][0]
+    devices = netlist.transistors(subckts, "limqa_core", "xcore", [p if p != "vss" else "0" for p in ports])
+    tank = {"tank_p", "tank_n"}
+    return [(path, nodes) for path, nodes in devices
+            if tank & {nodes["d"], nodes["g"], nodes["s"]}
+            or path.startswith(("xcore.xnegm.", "xcore.xbank."))]
+
+
+def volt(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def body(setup, cap, pairs):
+    ramp = f"pwl(0 0 {RAMP}n {{vdd}})"
+    levels = {pin: level for pin, level in bench.code_levels(0, cap).items() if pin.startswith("cap")}
+    pins = "".join(f"v{pin} {pin}_drive 0 pwl(0 0 {RAMP}n {level * setup.vdd})\nr{pin} {pin}_drive {pin} 1k\n"
+                   for pin, level in levels.items())
+    mode = f"pwl(0 {{vdd}} {WIDE}n {{vdd}} {WIDE + 1}n 0)"
+    nodes = sorted({n for _, a, b in pairs for n in (a, b) if n != "0"} |
+                   {"in_p", "in_n", "out_p", "out_n", "done", "error", "code4", "code3", "code2", "code1", "code0"})
+    measures = []
+    for k, (_, a, b) in enumerate(pairs):
+        measures.append(f"let pair{k} = abs({volt(a)}-{volt(b)})")
+        measures.append(f"meas tran stress{k} max pair{k} from={RESET}n to={CAL_DONE}n")
+    window = lambda w: f"from={w[0]}n to={w[1]}n"
+    return (bench.CORE + bench.BOARD +
+            f"vsup vdd 0 {ramp}\n" +
+            bench.harness_lines(mode, RESET) +
+            bench.source_lines(TONE, TONE_V) + pins +
+            ".option method=trap\n"
+            ".control\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"save {' '.join(f'v({n})' for n in nodes)} i(vsup)\n"
+            f"tran 27p {END}n 0 27p\n" +
+            bench.pin_finds(CAL_DONE + 50) +
+            f"meas tran idd_narrow avg i(vsup) {window(NARROW_WINDOW)}\n"
+            f"meas tran idd_wide avg i(vsup) {window(WIDE_WINDOW)}\n" +
+            "\n".join(measures) + "\n"
+            "let vin = v(in_p)-v(in_n)\n"
+            "let vout = v(out_p)-v(out_n)\n"
+            f"meas tran vin_pp pp vin {window(GAIN_WINDOW)}\n"
+            f"meas tran vout_pp pp vout {window(GAIN_WINDOW)}\n"
+            ".endc\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    setup = Setup(args.corner)
+    print(f"system bench at {setup.corner}, {setup.vdd} V, {setup.temp} C (schematic core)")
+
+    cap, _ = bench.choose_cap(setup, "start")
+    print(f"cap_code = {cap}")
+
+    pairs = netlist.stress_pairs(stressed_devices())
+    figures = setup.run("system", "LIMQA whole circuit", body(setup, cap, pairs))
+
+    print(f"done = {bench.logic_level(figures, 'done', setup.vdd)}")
+    print(f"error = {bench.logic_level(figures, 'error', setup.vdd)}")
+    print(f"code = {bench.read_code(figures, setup.vdd)}")
+    for name in ("idd_narrow", "idd_wide"):
+        if name not in figures:
+            raise SimError(f"no {name}")
+        print(f"{name}_ma = {-figures[name] * 1e3:.4f}")
+
+    stress = [(figures.get(f"stress{k}"), label) for k, (label, _, _) in enumerate(pairs)]
+    if any(value is None for value, _ in stress):
+        raise SimError("a stress measure is missing")
+    worst, label = max(stress)
+    print(f"stress_v = {worst:.4f}")
+    print(f"system: largest stress at {label}", file=sys.stderr)
+
+    if not figures.get("vin_pp", 0) > 0 or "vout_pp" not in figures:
+        raise SimError("no tone at the core pins")
+    print(f"gain_db = {20 * math.log10(figures['vout_pp'] / figures['vin_pp']):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, measure.MeasureError, netlist.NetlistError) as failure:
+        print(f"system: {failure}", file=sys.stderr)
+        sys.exit(1)

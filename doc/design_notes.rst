@@ -1,0 +1,90 @@
+LIMQA design notes
+==================
+
+Each entry is a failure met while building the first schematic core, with its
+cause and the fix that went in. Block figures come from the block testbenches
+under ``benches/blocks`` run with ``tools/blocksim``; core figures from
+``make sim`` or ``signoff sim``, all on the schematic.
+
+Gain stage
+----------
+
+Gain current 289 µA instead of 330 µA, and supply dependent
+   At L = 0.15 µm the input pair's current moved by about 93% per volt of
+   drain voltage, and the replica diode sat at another drain voltage than the
+   pair. The pair, replica and cascode-gate sink went to L = 0.25 µm (about
+   35% per volt), and the cascode-gate drop was set so the pair's drain sits
+   near the replica's. The current now stays within 322 to 341 µA over the
+   corners and both crossings.
+
+Cascode gate 0.47 V below vdd instead of about 0.3 V
+   The short sink device drew about 16 µA at its high drain voltage. It was
+   resized at L = 0.25 µm with a 19 kΩ resistor, which gives 0.23 V at tt.
+
+Noise figure above the plan's estimate
+   The WIDE noise figure is 4.7 dB at tt on the core, against the 2.7 dB the
+   plan estimated. The kit's noise model gives the input pair a channel-noise
+   factor of about 1.8, where the plan took 1. A longer pair (L = 0.35 µm)
+   reached only 4.5 dB and doubled the gate capacitance, so L = 0.25 µm was
+   kept. The limit is 7 dB.
+
+Buffer and bias
+---------------
+
+Buffer gain −2.52 dB at ss, 85 °C, 1.62 V
+   The followers were widened from 16 to 20 µm, which gives −2.38 dB at that
+   crossing with Cgs still near 12 fF.
+
+Buffer output DC outside 0.7 to 1.1 V
+   The follower gate sits at vdd, so the output DC moves 0.48 V over the
+   corners (0.68 V at ss, 1.16 V at ff), which cannot fit a 0.4 V window. The
+   centre is right (0.92 V at tt). An AC-coupled follower gate would fix it at
+   the cost of more tank loading, and is left for the mixer interface to
+   decide.
+
+Bias outputs 5.7% low at ss
+   The PMOS diode needs 1.27 V at ss and −40 °C, which left the turn-around
+   device and the outputs at other drain voltages than their diodes. Wider
+   PMOS devices and L = 8 µm on the NMOS reference and turn-around bring the
+   worst error to 2.1%.
+
+Negative-gm cell
+----------------
+
+Unit tail current 24.45 µA instead of 23 µA
+   The unit tail sits at a higher drain voltage than the reference diode. The
+   tail width went from 4.6 to 4.35 µm, giving 23.35 µA and a step of
+   57.4 µS at tt.
+
+Capacitor bank
+--------------
+
+Bank steps not uniform (1.45% for the LSB, 1.90% at 7 to 8)
+   The kit model lumps about 6 fF at each end of a bias resistor, and the low
+   bits share that over fewer units. The low bits got narrower switches, and
+   the steps now sit at 1.610 to 1.624% at tt.
+
+Tank 1.4% high at code 7 once the core was wired
+   The fixed MIM had been sized for 0.25 pF a side of other load, and the
+   blocks and wiring add less. The fixed MIMs went from 14.02 to 14.26 µm a
+   side, which puts the best NARROW code at 7 with 0.003% error at tt
+   (``benches/narrow.py --corner tt --code 3``).
+
+On-switch Vgs 1.985 V at ff and 1.98 V
+   The gate sits at vdd and the switch node ripples by about 5 mV under full
+   tank swing. It stays listed in stress_v and is open.
+
+Benches
+-------
+
+Figures lost between runs of a code sweep
+   ngspice keeps vectors in the plot of the analysis that made them, so a
+   value set inside a loop vanished at the next analysis. The WIDE capacitor
+   search keeps its best code in shell variables, and the block benches copy
+   results into a plot of their own.
+
+Stray figure lines
+   A ``meas`` in a loop and ``.tran`` in batch mode print lines that look like
+   figures. The block benches interpolate their own crossings and run their
+   transients inside ``.control``. The WIDE capacitor search still prints
+   f_low and f_high for each code, and no row reads them.

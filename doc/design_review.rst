@@ -1,0 +1,164 @@
+LIMQA design review
+===================
+
+The plan was reviewed before any design work by reviewers who saw only the
+specification, the plan and the locked limits. They worked concrete cases through
+it by hand and from the kit's model files, and reported only faults they could
+show. A second reading of the plan added four cases (A to D below). Every fix is
+in the architecture the blocks were built to. The last column says whether the
+run that covers a finding exists in this repository yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 1
+     - A single cross-coupled pair on a binary tail steps only 34 to 47 µS per
+       code near the onset in moderate inversion, so the held code gives Q of
+       146 at tt and up to 221 at ff.
+     - high
+     - Binary slices, each on its own tail bit, so gmn is linear in code. Step
+       of 50 to 65 µS at 27 °C.
+     - narrow bench prints gm_step at every corner; narrow_q at every corner
+       and over 8 mismatch samples; ``make sweep``
+     - yes
+   * - 2
+     - A plain rectifier turns a 10 mV threshold into 0.2 mV against a
+       comparator offset σ of 1.5 to 3.4 mV, and a 200 ns burst has a spectral
+       null about 5 MHz off the carrier.
+     - high
+     - About 20 dB of RF gain ahead of the rectifier, comparator auto-zeroed in
+       the tail-off cycles, threshold 12 mV (6 to 18 mV), burst of at most 60 ns.
+     - detector bench, threshold_mv at every corner and over 8 mismatch samples
+     - yes
+   * - 3
+     - The bank's switch nodes float between two MIMs, sit near 0.9·vdd after
+       power-up and leave the on switches off. AC benches hide it because their
+       operating point puts the nodes at 0 V.
+     - high
+     - Switch nodes biased through at least 200 kΩ of res_high_po.
+     - system bench starts from a supply ramp; capacitor-bank ramp bench prints
+       each switch's Vgs 1 µs after the ramp
+     - yes
+   * - 4
+     - Cutting the tail as soon as det rises reads unstable codes as stable or
+       follows the burst level, and does not limit stress.
+     - high
+     - Decide only at the end of the wait. Cascode gate referenced to vdd.
+     - Icarus testbench case for a stable ring that starts above threshold;
+       stress_v from the system bench
+     - yes
+   * - 5
+     - With the tail forced to 0 in WIDE, a calibration after reset in WIDE
+       ends at code 31 and holds 29. A mode change mid-search holds a code
+       above the onset.
+     - high
+     - Trial codes drive the tail in either mode, mode gates only the held code
+       once done, a mode change during calibration does nothing, every error
+       holds code 0.
+     - Icarus testbench cases: reset in WIDE then NARROW, a mode toggle in each
+       trial, det stuck low, det stuck high
+     - yes
+   * - 6
+     - A 1.8% bank step grows to 2.09% at cap-high through the MIM edge term,
+       so the best code can be 0.515% off, and choosing it at tail code 0 adds
+       up to 0.5% more.
+     - medium
+     - Step of 1.62% at typical including the edge term, fixed part 0.88 to
+       0.90 of the tank, code chosen from NARROW AC at the predicted held code.
+     - narrow bench prints fc_error_pct for the chosen code and its neighbours
+     - yes
+   * - 7
+     - Gear integration at 30 points a cycle damps the tank like 26 µS, so the
+       transient onset lands one code late and code_margin reads 1.
+     - medium
+     - Trapezoidal integration with a step of at most 27 ps in every RF
+       transient.
+     - code_margin at every corner
+     - yes
+   * - 8
+     - One calibration transient is about 6 minutes; a second per narrow run
+       pushes CI past its budget.
+     - medium
+     - One calibration per bench, faults on short benches.
+     - CI wall time recorded in the README
+     - yes
+   * - 9
+     - gmn drifts with temperature at a held code, so a tank calibrated at
+       85 °C oscillates at 0 °C.
+     - medium
+     - The datasheet states the recalibration interval from the model.
+     - a run that calibrates at one temperature end and measures at the other
+     - no, needs the model
+   * - 10
+     - The model row has no error budget: 1.5 dB at Q of 150 allows only 8 µS
+       of gnet error.
+     - medium
+     - g0 from the core's WIDE AC and gmn from the slices at the core's bias,
+       each term held to 3 µS.
+     - model bench prints gnet_error
+     - no, needs the model
+   * - 11
+     - The −45 dBm compression point is out of reach with the first pair.
+     - low
+     - Slices at gm/ID of 10 and a low match step-up; the stretch row is
+       printed and no binding row is traded for it.
+     - model bench prints p1db_dbm
+     - no, needs the model
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - A
+     - If det_en powers the whole detector, its tank loading (about 15 µS)
+       disappears after calibration, so a code calibrated at 85 °C can end
+       with Q above 150 and a margin of one code.
+     - high
+     - The detector's input stage stays biased in every mode and det_en gates
+       only the rectifier and comparator. The NARROW AC benches run in that
+       state.
+     - narrow bench (AC with det_en low, calibration with det_en high)
+     - yes
+   * - B
+     - The plan clocked the auto-zero from det_en, which stays high for the
+       whole calibration, and trial 1 was decided before any auto-zero.
+     - high
+     - limqa_cal drives az, high only in tail-off cycles, and starts every
+       calibration (restarts too) with two tail-off cycles of az.
+     - Icarus testbench checks az against the cycle table, restart included
+     - yes
+   * - C
+     - Off switch nodes biased to vdd put 1.98 V across an off switch before
+       any swing at ff, and the burst swing couples on top.
+     - high
+     - Off switch nodes biased near 1.2 V. The bank's switches are counted in
+       stress_v.
+     - system bench stress_v; capacitor-bank block bench
+     - yes
+   * - D
+     - Signed errors would pass one-sided limits when they are large and
+       negative.
+     - medium
+     - fc_error_pct, gain_error_db and cal_code_error are magnitudes.
+     - pytest case for fc_error_pct of either sign; the model's two figures
+       wait for the model
+     - fc_error_pct yes; the model's no
