@@ -17,10 +17,10 @@ bsrc_n src_n 0 v = {vdd} - v(env)*sin(2*pi*915e6*time)
 rsrc_p src_p tank_p 20k
 rsrc_n src_n tank_n 20k
 
-* enable from the start, auto-zero for the first 0.4 us
-ven en_src 0 {vdd}
+* As in a calibration: det_en and az rise together, and az lasts two 100 ns cycles.
+ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren en_src det_en 1k
-vaz az_src 0 pwl(0 {vdd} 0.4u {vdd} 0.401u 0)
+vaz az_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.4u {vdd} 0.401u 0)
 raz az_src az 1k
 cdet det 0 20f
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from limqa import bench, measure
-from limqa.spice import Setup, SimError
+from limqa.spice import ROOT, Setup, SimError
 
 FINE_POINTS = 2601
 KICK_NS = 10
@@ -65,7 +65,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", default="auto", help="auto runs the calibration, else a fixed tail code")
     args = parser.parse_args()
-    setup = Setup(args.corner)
+    setup = Setup(args.corner, ROOT / "build" / "sim" / args.corner / "narrow")
     print(f"narrow bench at {setup.corner}, {setup.vdd} V, {setup.temp} C (schematic core)")
 
     cap, centres = bench.choose_cap(setup, "start")
@@ -86,7 +86,6 @@ def main():
         print(f"done = {result['done']}")
         print(f"error = {result['error']}")
         print(f"cal_code = {held}")
-        print(f"vth_draw_difference_uv = {abs(result['vth'] - bench.sweep_vth(setup, 'sweep')) * 1e6:.3f}")
         if not result["done"]:
             raise SimError("calibration did not finish")
     else:
@@ -94,6 +93,9 @@ def main():
     print(f"code_margin = {onset - held}")
 
     freq, response = held_response(setup, held, cap, resonances[held].f0)
+    if args.code == "auto":
+        difference = abs(result["vth"] - bench.sweep_vth(setup, "held_ac")) * 1e6
+        print(f"vth_draw_difference_uv = {difference:.1f}")
     f_peak, gain_db = measure.peak(freq, np.abs(response))
     print(f"gain_db = {gain_db:.3f}")
     print(f"fc_error_pct = {measure.fc_error_pct(f_peak):.4f}")

@@ -79,7 +79,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
-    setup = Setup(args.corner)
+    setup = Setup(args.corner, ROOT / "build" / "sim" / args.corner / "system")
     print(f"system bench at {setup.corner}, {setup.vdd} V, {setup.temp} C (schematic core)")
 
     cap, _ = bench.choose_cap(setup, "start")

@@ -1,12 +1,15 @@
 * Tank envelope detector with RF preamplifier, rectifier and auto-zeroed comparator
 .subckt limqa_detector tank_p tank_n det_en az det ibias vdd vss
 
-* start-up from the reference
+* reference input
+* The beta multiplier below sets the detector's currents, so the reference only ends in its diode.
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, about 0.75 V
-xmst pbias ibias nbias vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, under 1 nA once the loop runs
+* start-up: kick stays high, and xmst pulls on the PMOS mirror, until nbias comes up
+xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low once the loop runs
+xmst pbias kick vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ several uA while kick is high
 
 * Bias from a beta multiplier, so gm tracks 1/R of the same poly as the loads and the gain holds over corners.
-* ibias only kicks the loop out of its zero-current state.
 xmna nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, about 12 uA
 xmnb pbias nbias degen vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ ratio 8 sets n*UT*ln 8 across the resistor
 xrdegen degen vss vss sky130_fd_pr__res_high_po W=0.35 L=7 $ about 7.6 kOhm
@@ -24,7 +27,8 @@ xcin_n tank_n gate_n sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, ten times th
 xrg_p vgate gate_p vss sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kOhm, 5 uS differential on the tank
 xrg_n vgate gate_n vss sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kOhm, 5 uS differential on the tank
 
-* Stage 1 stays biased with det_en low, so the tank sees the same load in NARROW as during calibration.
+* The preamplifier and rectifier stay biased with det_en low, so the tank sees the same load in
+* NARROW as during calibration and rect does not step when the comparator is enabled.
 xm1p out1_n gate_p tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moderate inversion at 48 uA
 xm1n out1_p gate_n tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moderate inversion at 48 uA
 xm1t tail1 nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight units
@@ -34,16 +38,14 @@ xr1n vdd out1_n vss sky130_fd_pr__res_high_po W=0.35 L=4 $ 4.8 kOhm, pole near 1
 * stage 2
 xm2p out2_n out1_p tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as stage 1
 xm2n out2_p out1_n tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as stage 1
-xm2t tail2 nbias sw2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight units
-xm2e sw2 det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 30 mV drop
+xm2t tail2 nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight units
 xr2p vdd out2_p vss sky130_fd_pr__res_high_po W=0.35 L=4 $ as stage 1
 xr2n vdd out2_n vss sky130_fd_pr__res_high_po W=0.35 L=4 $ as stage 1
 
 * rectifier
 xmrp vdd out2_p rect vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion, rect rises with the square of the swing
 xmrn vdd out2_n rect vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion, rect rises with the square of the swing
-xmrt rect nbias swr vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-xmre swr det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 12 uA
+xmrt rect nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 xcr rect vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF against the 1.8 GHz ripple, falls at 30 mV/ns
 
 * threshold
@@ -51,16 +53,19 @@ xcr rect vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF against the 1.8 GHz r
 * pulls it down by vdd*cth/(total), so rect must rise by vdd*cth/cc before det goes high.
 xcc rect sense sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2.1 pF, sets the threshold with xcth
 xcth az_local sense sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 $ 5.4 fF, 4.7 mV at rect
-xmaz sense az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small for charge injection and leakage
+xmaz sense az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the 2.1 pF node within one cycle at ss, injects under 1 mV
+* The PMOS half keeps the switch on at ss and 1.62 V, where the trip point sits too near vdd
+* for the NMOS alone. Its well is tied to amp1, so it carries no body effect.
+xmazp sense az_b amp1 amp1 sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS against hole mobility
 
 * comparator
-xmhd vcomp det_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop at 12 uA
+xmhd vcomp det_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small drop at 50 uA
 * Current-source loads set the first two stages' speed, because inverters at their trip point
 * run in deep subthreshold at ss and -40 C and take most of the wait to recover.
-xma1p amp1 pbias vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, about 6 uA
-xma1n amp1 sense vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ auto-zeroed to its own gate voltage
-xma2p amp2 pbias vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the first stage
-xma2n amp2 amp1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the first stage, so amp1 biases it
+xma1p amp1 pbias vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 24 uA slews sense onto its trip point within the first auto-zero
+xma1n amp1 sense vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ auto-zeroed to its own gate voltage
+xma2p amp2 pbias vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the first stage
+xma2n amp2 amp1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the first stage, so amp1 biases it
 xma3p amp3 amp2 vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, little current while amp2 sits mid-rail
 xma3n amp3 amp2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little current while amp2 sits mid-rail
 xma4p amp4 amp3 vcomp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size

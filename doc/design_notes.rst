@@ -74,6 +74,65 @@ On-switch Vgs 1.985 V at ff and 1.98 V
    The gate sits at vdd and the switch node ripples by about 5 mV under full
    tank swing. It stays listed in stress_v and is open.
 
+Detector
+--------
+
+Preamplifier gain spread of 12.4 to 20.4 dB over the corners
+   With a fixed 10 µA bias, gm and the poly load resistors drift in opposite
+   directions. The detector now biases itself from a beta multiplier on the
+   same poly, which brings the spread to 15.9 to 18.6 dB. ibias only starts
+   the loop.
+
+Threshold 25 mV at tt
+   The input coupling capacitor was enlarged (20 to 32 µm) and the threshold
+   capacitor reduced (2 to 1.5 µm).
+
+det fell 920 ns after a decay at ss
+   Inverters held at their trip point run in deep subthreshold at 1.62 V and
+   −40 °C. The first two comparator stages got current-source loads, and the
+   fall is now 216 ns.
+
+Trial 1 read code 16 as stable in the first core calibration
+   The first calibration at tt held code 15 with the tank oscillating at code
+   16 and above. When det_en rose, the rectifier's tail switched on and
+   stepped rect down by about 0.6 V, which the 2.1 pF coupling capacitor
+   carried onto the comparator input. The 6 µA first stage could not slew it
+   back within the two auto-zero cycles, so the comparator came out of
+   auto-zero far below its trip point and det stayed low through trial 1.
+   The preamplifier and rectifier now stay biased in every mode (det_en gates
+   only the comparator), and the comparator's first two stages run at 24 µA.
+   The detector bench now enables det_en and az together for exactly two
+   cycles, as a calibration does, where it used to auto-zero for 400 ns from
+   power-up and hid the fault.
+
+Auto-zero switch off at ss, 1.62 V
+   With the comparator's trip point near 0.67 V, the NMOS auto-zero switch
+   sees less than its body-affected threshold at ss and −40 °C, and the
+   threshold read 26.7 mV. A PMOS in parallel, with its well tied to the
+   comparator side so it has no body effect, keeps the switch on. The
+   threshold reads 10.2, 9.8 and 11.9 mV at tt, ss and ff on the detector
+   bench (``tools/blocksim CORNER benches/detector.sp``).
+
+Beta multiplier stuck near zero current on a supply ramp
+   The system bench starts from a supply ramp, and there the detector's bias
+   loop crept up for microseconds instead of starting, so det stayed low and
+   the calibration held code 27 with the tank oscillating. The start-up device
+   took its gate from the reference diode and its source from nbias, so its
+   drive fell away as soon as nbias moved. It was replaced by a weak pull-up
+   and an NMOS on nbias that hold a kick node high until the loop runs, and a
+   kick device that then pulls on the PMOS mirror. The loop now runs 0.5 µs
+   after a 0.5 µs ramp at every corner, with the kick device under 1 nA
+   afterwards (``benches/blocks/detector_startup.sp``).
+
+Calibration logic
+-----------------
+
+Icarus crashed on a function returning from inside a case statement
+   The function now assigns its result to its own name. Icarus also refuses
+   output or array ports on functions, so the reference search in the
+   testbench uses module variables.
+
+
 Benches
 -------
 

@@ -119,8 +119,11 @@ CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
 BURST_V = 0.02
 COSIM = '.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/limqa_cal_cosim"]\n'
 
-# one pair device of the LSB slice, printed by every run to show they share a mismatch draw
-VTH_PROBE = "@m.xcore.xnegm.xu0_0.xpair_p.msky130_fd_pr__nfet_01v8[vth]"
+# The negative-gm reference diode, printed by the calibration run (at its end) and by the
+# held-code AC run, to show that both runs drew the same mismatch. Its bias does not move
+# with the tank. d_cosim allows a single analysis, so the calibration run cannot print it
+# from an operating point.
+VTH_PROBE = "@m.xcore.xnegm.xdiode.msky130_fd_pr__nfet_01v8[vth]"
 VTH_LINES = f"op\nlet vth_probe = {VTH_PROBE}\necho vth_probe = $&vth_probe\n"
 
 
@@ -181,11 +184,11 @@ def calibrate(setup, name, cap):
             harness_lines() + source_lines() +
             pin_sources(setup.vdd, levels) +
             ".option method=trap\n"
-            ".control\n" + VTH_LINES +
+            ".control\n"
             "save v(tank_p) v(tank_n) v(det) v(burst_env) v(done) v(error) v(det_en) v(az)"
             " v(code4) v(code3) v(code2) v(code1) v(code0)\n"
             f"tran 27p {CAL_END_NS}n 0 27p\n" +
-            pin_finds(CAL_END_NS - 20) +
+            pin_finds(CAL_END_NS - 20) + VTH_LINES.replace("op\n", "") +
             ".endc\n")
     figures = setup.run(name, "LIMQA calibration transient", body)
     if "vth_probe" not in figures:

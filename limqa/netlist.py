@@ -1,5 +1,6 @@
 """Flattening our SPICE cells to find the transistors on given nets."""
 
+import re
 from pathlib import Path
 
 MOS_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
@@ -12,7 +13,7 @@ class NetlistError(ValueError):
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
+        line = re.split(r"\s[$;]", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

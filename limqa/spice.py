@@ -13,7 +13,10 @@ ROOT = kit.ROOT
 LEAF_CELLS = ["limqa_bias", "limqa_gain", "limqa_negm", "limqa_capbank", "limqa_buffer", "limqa_detector"]
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b\s*(on line|[:(])|simulation\(s\) aborted|doAnalyses:|"
+                     r"timestep too small|can not be reused|mismatched XSPICE", re.IGNORECASE)
+# a meas result may carry "from= to=" or "at=" after its value
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+=.*)?$")
 
 
 class SimError(RuntimeError):
@@ -65,9 +68,7 @@ class Setup:
         if result.returncode != 0:
             raise SimError(f"{name}: ngspice exited with {result.returncode}, see {log}")
         for line in text.splitlines():
-            lowered = line.lower()
-            if lowered.startswith(("error", "fatal")) or "simulation(s) aborted" in lowered \
-                    or "doanalyses:" in lowered or "timestep too small" in lowered:
+            if FAILURE.search(line):
                 raise SimError(f"{name}: {line.strip()} (see {log})")
         figures = {}
         for line in text.splitlines():

@@ -18,5 +18,7 @@ if [[ -z $failures || -z $unknowns ]]; then
   echo "run.sh: testbench gave no summary" >&2
   exit 1
 fi
-echo "failures = $failures"
+# The logic bench of sign-off takes only the reset figure from here, because its failures
+# figure belongs to the bench around the model.
+[[ ${1:-} == --reset-only ]] || echo "failures = $failures"
 echo "reset_unknowns = $unknowns"
