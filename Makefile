@@ -12,7 +12,7 @@ CODES := auto $(shell seq 0 31)
 .PHONY: deps rtl sim sweep check test signoff pending
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 rtl:
 	mkdir -p build/rtl

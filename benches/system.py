@@ -49,8 +49,12 @@ def body(setup, cap, pairs):
                    for pin, level in levels.items())
     mode = f"pwl(0 {{vdd}} {WIDE}n {{vdd}} {WIDE + 1}n 0)"
     nodes = sorted({n for _, a, b in pairs for n in (a, b) if n != "0"} |
-                   {"in_p", "in_n", "out_p", "out_n", "done", "error", "code4", "code3", "code2", "code1", "code0"})
+                   {"in_p", "in_n", "out_p", "out_n", "done", "error", "code4", "code3", "code2", "code1", "code0"} |
+                   {f"xcore.xbank.{node}{bit}" for node in ("gate", "node_a") for bit in range(4)})
     measures = []
+    for bit in range(4):
+        measures.append(f"let switch{bit} = v(xcore.xbank.gate{bit})-v(xcore.xbank.node_a{bit})")
+        measures.append(f"meas tran switch_vgs_bit{bit} find switch{bit} at={RAMP + 1000}n")
     for k, (_, a, b) in enumerate(pairs):
         measures.append(f"let pair{k} = abs({volt(a)}-{volt(b)})")
         measures.append(f"meas tran stress{k} max pair{k} from={RESET}n to={CAL_DONE}n")
@@ -95,6 +99,12 @@ def main():
         if name not in figures:
             raise SimError(f"no {name}")
         print(f"{name}_ma = {-figures[name] * 1e3:.4f}")
+
+    for bit in range(4):
+        name = f"switch_vgs_bit{bit}"
+        if name not in figures:
+            raise SimError(f"no {name}")
+        print(f"{name} = {figures[name]:.4f}")
 
     stress = [(figures.get(f"stress{k}"), label) for k, (label, _, _) in enumerate(pairs)]
     if any(value is None for value, _ in stress):

@@ -133,6 +133,25 @@ Icarus crashed on a function returning from inside a case statement
    testbench uses module variables.
 
 
+Whole circuit
+-------------
+
+Calibration one code high in a mismatch sample
+   The first mismatch run at tt (sample 1) calibrated one code above the
+   onset that the AC poles give, so code_margin read 1. The bench burst had
+   been set at 20 mV from the source, which leaves about 0.97 V differential
+   on a near-onset tank (measured at code 4 after a 60 ns burst). At that level
+   the slices compress, so a code just past the onset rang down to the
+   small-signal level and was read as stable. The burst is now 0.8 mV, which
+   leaves about 40 mV, inside the slices' linear range and above the 12 mV
+   threshold.
+
+Device stress of 2.11 V at ff
+   During trials at codes of 16 and above the tank oscillates at about 1.2 V
+   peak a side, and the tail devices of the enabled slices see up to 2.11 V
+   from drain to source (system bench at ff). This is open: a tail cascode or
+   an amplitude limit in the slices is needed.
+
 Benches
 -------
 

@@ -46,8 +46,8 @@ First review
        operating point puts the nodes at 0 V.
      - high
      - Switch nodes biased through at least 200 kΩ of res_high_po.
-     - system bench starts from a supply ramp; capacitor-bank ramp bench prints
-       each switch's Vgs 1 µs after the ramp
+     - system bench starts from a supply ramp and prints each bank switch's
+       Vgs 1 µs after it; so does the capacitor-bank ramp testbench
      - yes
    * - 4
      - Cutting the tail as soon as det rises reads unstable codes as stable or

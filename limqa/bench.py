@@ -116,7 +116,9 @@ CLOCK_NS = 100
 RESET_NS = 300
 CAL_CYCLES = 72
 CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
-BURST_V = 0.02
+# A 0.8 mV burst from the source leaves about 40 mV differential on a near-onset tank at tt,
+# which the slices carry linearly, against the 12 mV detector threshold.
+BURST_V = 0.8e-3
 COSIM = '.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/limqa_cal_cosim"]\n'
 
 # The negative-gm reference diode, printed by the calibration run (at its end) and by the
