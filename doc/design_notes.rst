@@ -74,6 +74,12 @@ On-switch Vgs 1.985 V at ff and 1.98 V
    The gate sits at vdd and the switch node ripples by about 5 mV under full
    tank swing. It stays listed in stress_v and is open.
 
+No spare tuning range at ss and ff
+   In the CI run the best capacitor code is 0 at ss (0.44% off 915 MHz) and 15
+   at ff (0.25% off), so the bank has no code to spare at either end of the
+   MIM spread. The fc_error row is met, but the extracted core must not add
+   more spread. This is open for the layout, where the fixed MIM is trimmed.
+
 Detector
 --------
 
@@ -123,6 +129,12 @@ Beta multiplier stuck near zero current on a supply ramp
    kick device that then pulls on the PMOS mirror. The loop now runs 0.5 µs
    after a 0.5 µs ramp at every corner, with the kick device under 1 nA
    afterwards (``benches/blocks/detector_startup.sp``).
+
+Detector current above its budget at ff
+   With det_en high the detector draws about 316 µA at ff against the 300 µA
+   budget, and the preamplifier and rectifier now also stay on with det_en
+   low. The supply rows are met with margin (1.58 mA NARROW at tt), so this is
+   left open for the next pass on the detector.
 
 Calibration logic
 -----------------

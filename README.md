@@ -27,12 +27,34 @@ Icarus. The core is schematic so far: nothing is drawn or extracted yet.
 
 ## Results
 
-All figures are from the schematic core with the calibration logic in the loop,
-from `signoff run signoff/limqa.toml` (the run recorded in
-`build/signoff/limqa/report.json`), at the corners tt (1.8 V, 27 °C), ss
-(1.62 V, −40 °C, res and cap high) and ff (1.98 V, 85 °C, res and cap low).
+Every figure below is from the schematic core (nothing is extracted yet) with
+the calibration logic in the loop, from the CI run of
+`signoff run signoff/limqa.toml` in a fresh clone on 2026-12-22, at the corners
+tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, res and cap high) and ff (1.98 V,
+85 °C, res and cap low). The mismatch samples use the PDK's mismatch models
+with fixed seeds 1 to 8.
 
-RESULTS_TABLE
+| figure | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | ≥ 21 | 27.2 | 30.7 | 31.8 | met |
+| NARROW gain after calibration, core input to buffer output (dB) | ≥ 21 | 27.6 | 31.5 | 31.9 | met |
+| NARROW loaded Q after calibration | 40 to 150 | 67.4 | 98.3 | 118.0 | met |
+| NARROW loaded Q, 8 mismatch samples at tt | 40 to 150 | 62.7 to 68.6 | | | met |
+| code margin, AC-pole onset minus calibrated code | ≥ 2 | 2 | 2 | 2 | met |
+| kick decay to 1% (µs) | ≤ 1 | 0.108 | 0.156 | 0.185 | met |
+| centre-frequency error, best capacitor code (%) | ≤ 0.5 | 0.029 | 0.442 | 0.253 | met |
+| WIDE −3 dB bandwidth (MHz) | ≥ 30 | 38.0 | 37.6 | 38.6 | met |
+| WIDE noise figure, 100 Ω source at 290 K (dB) | ≤ 7 | 4.70 | 3.61 | 5.53 | met |
+| supply current, NARROW at the held code (mA) | ≤ 3.2 | 1.58 | | | met |
+| supply current, WIDE (mA) | ≤ 3.2 | 1.51 | | | met |
+| detector threshold on the tank (mV) | 6 to 18 | 10.2 | 9.8 | 11.9 | met |
+| detector threshold, 8 mismatch samples at tt (mV) | 6 to 18 | 9.0 to 12.1 | | | met |
+| largest device voltage during calibration (V) | ≤ 1.98 at ff | 1.81 | 1.63 | 2.11 | missed, pending |
+| negative-gm step near the onset (µS) | 43 to 80 | 56.9 | 65.0 | 53.7 | printed |
+| held code / onset code / capacitor code | | 3 / 5 / 7 | 3 / 5 / 0 | 4 / 6 / 15 | printed |
+
+The model, the logic bench around the model, the stock-flow rows and the
+layout do not exist yet, so their rows are not measured.
 
 The rows that are not met yet, and the parts not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints.
@@ -90,7 +112,9 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic, runs the tests and `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. CI_TIME
+`signoff/`, and prints `signoff/pending`. On this machine (8 cores) the
+whole CI run takes about 19 minutes of wall time and 131 minutes of CPU time;
+the narrow bench with its calibration transient is about 10 minutes a run.
 
 ## Layout of the repository
 
