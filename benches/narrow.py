@@ -37,7 +37,7 @@ def kick_body(setup, tail, cap):
             ".control\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
             "save v(tank_p) v(tank_n)\n"
-            f"tran 27p {RECORD_US + KICK_NS * 1e-3}u 0 27p\n"
+            f"tran {bench.MAX_STEP} {RECORD_US + KICK_NS * 1e-3}u 0 {bench.MAX_STEP}\n"
             "let ring = v(tank_p)-v(tank_n)\n"
             "wrdata kick.dat ring\n"
             ".endc\n")

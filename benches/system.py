@@ -67,7 +67,7 @@ def body(setup, cap, pairs):
             ".control\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
             f"save {' '.join(f'v({n})' for n in nodes)} i(vsup)\n"
-            f"tran 27p {END}n 0 27p\n" +
+            f"tran {bench.MAX_STEP} {END}n 0 {bench.MAX_STEP}\n" +
             bench.pin_finds(CAL_DONE + 50) +
             f"meas tran idd_narrow avg i(vsup) {window(NARROW_WINDOW)}\n"
             f"meas tran idd_wide avg i(vsup) {window(WIDE_WINDOW)}\n" +

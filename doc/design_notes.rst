@@ -131,9 +131,10 @@ Beta multiplier stuck near zero current on a supply ramp
    afterwards (``benches/blocks/detector_startup.sp``).
 
 Detector current above its budget at ff
-   With det_en high the detector draws about 316 µA at ff against the 300 µA
-   budget, and the preamplifier and rectifier now also stay on with det_en
-   low. The supply rows are met with margin (1.58 mA NARROW at tt), so this is
+   With det_en high the detector drew about 316 µA at ff against the 300 µA
+   budget on its block testbench, measured before the comparator's first two
+   stages went from 6 to 24 µA, so it draws more now. The preamplifier and
+   rectifier also stay on with det_en low. The supply rows are met with margin (1.58 mA NARROW at tt), so this is
    left open for the next pass on the detector.
 
 Calibration logic

@@ -11,6 +11,7 @@ TAIL_CODES = range(32)
 CAP_CODES = range(16)
 SWEEP = (800e6, 1060e6, 521)
 FIT_SPAN = 0.04
+# trapezoidal RF transients at 40 points a 915 MHz cycle or more
 MAX_STEP = "27p"
 
 # The core goes first in every deck, so every run of a bench draws the same mismatch.
@@ -152,10 +153,10 @@ def harness_lines(mode_source="dc {vdd}", reset_ns=RESET_NS):
             "rmode mode_drive mode 100\n")
 
 
-def read_code(figures, vdd, at=""):
-    """Held code from the code pins' levels, printed as code4{at} .. code0{at}."""
+def read_code(figures, vdd):
+    """Held code from the code pins' levels, printed as code4 .. code0."""
     try:
-        levels = [figures[f"code{k}{at}"] for k in range(4, -1, -1)]
+        levels = [figures[f"code{k}"] for k in range(4, -1, -1)]
     except KeyError as missing:
         raise SimError(f"calibration run printed no {missing}") from None
     code = 0
@@ -166,9 +167,9 @@ def read_code(figures, vdd, at=""):
     return code
 
 
-def pin_finds(at_ns, suffix=""):
+def pin_finds(at_ns):
     pins = ["code4", "code3", "code2", "code1", "code0", "done", "error"]
-    return "".join(f"meas tran {pin}{suffix} find v({pin}) at={at_ns}n\n" for pin in pins)
+    return "".join(f"meas tran {pin} find v({pin}) at={at_ns}n\n" for pin in pins)
 
 
 def logic_level(figures, name, vdd):
@@ -189,7 +190,7 @@ def calibrate(setup, name, cap):
             ".control\n"
             "save v(tank_p) v(tank_n) v(det) v(burst_env) v(done) v(error) v(det_en) v(az)"
             " v(code4) v(code3) v(code2) v(code1) v(code0)\n"
-            f"tran 27p {CAL_END_NS}n 0 27p\n" +
+            f"tran {MAX_STEP} {CAL_END_NS}n 0 {MAX_STEP}\n" +
             pin_finds(CAL_END_NS - 20) + VTH_LINES.replace("op\n", "") +
             ".endc\n")
     figures = setup.run(name, "LIMQA calibration transient", body)
