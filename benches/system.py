@@ -22,8 +22,8 @@ WIDE = TONE + 900
 WIDE_WINDOW = (WIDE + 300, WIDE + 600)
 END = WIDE_WINDOW[1] + 10
 
-# -70 dBm available from the 100 ohm source keeps the tank linear at Q of 150
-TONE_V = 2 * math.sqrt(8 * 100 * 1e-10) / 2
+# -70 dBm available from the 100 ohm source (open-circuit peak) keeps the tank linear at Q of 150
+TONE_V = math.sqrt(8 * 100 * 1e-10)
 
 
 def stressed_devices():
