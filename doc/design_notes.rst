@@ -160,10 +160,14 @@ Calibration one code high in a mismatch sample
    threshold.
 
 Device stress of 2.11 V at ff
-   During trials at codes of 16 and above the tank oscillates at about 1.2 V
-   peak a side, and the tail devices of the enabled slices see up to 2.11 V
-   from drain to source (system bench at ff). This is open: a tail cascode or
-   an amplitude limit in the slices is needed.
+   During trials at codes of 16 and above the tank oscillates at about 0.7 V
+   peak a side (2.7 V peak to peak differential), and the tail devices of the
+   enabled slices see up to 2.11 V from drain to source (system bench at ff).
+   Next in the list are the bank's gate drivers, level devices and switches at
+   1.995 V. They swing rail to rail at a 1.98 V supply, so the 15 mV of ripple
+   that the tank couples onto them is enough to pass the limit. This is open:
+   a tail cascode or an amplitude limit in the slices is needed, and stiffer
+   bank gate drivers.
 
 Benches
 -------
