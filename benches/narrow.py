@@ -76,7 +76,7 @@ def main():
     print(f"cap_code = {cap}")
 
     resonances = bench.tail_sweep(setup, "sweep", cap)
-    onset, predicted = bench.held_prediction(resonances)
+    onset, _ = bench.held_prediction(resonances)
     print(f"onset_code = {onset}")
     report("gm_step", lambda: measure.gm_step(resonances, onset) * 1e6, "{:.2f}")
 

@@ -6,15 +6,11 @@
 .include $ROOT/cells/limqa_buffer.spice
 .include $ROOT/cells/limqa_detector.spice
 .include $ROOT/cells/limqa_core.spice
-.include $ROOT/benches/lib/match.spice
-.include $ROOT/benches/lib/coil.spice
+.include $ROOT/benches/lib/board.spice
 
 xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref
 + tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az det limqa_core
-xmatch src_p src_n in_p in_n limqa_match
-xcoil tank_p tank_n vdd limqa_coil
-xmixer_p out_p 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-xmixer_n out_n 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
 
 vsup vdd 0 {vdd}
 iref vdd iref 10u
