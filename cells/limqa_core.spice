@@ -10,10 +10,11 @@ xdetector tank_p tank_n det_en az det ib_det vdd vss limqa_detector
 xbias iref ib_gain ib_buf ib_negm ib_det vdd vss limqa_bias
 
 * wire loads
-* The tank nets run past every block, about 300 um each side on met3/met4.
-cw_tank_p tank_p vss 45f
-cw_tank_n tank_n vss 45f
-cw_tank tank_p tank_n 8f
+* The tank nets run past every block on met3/met4, about 200 um each side outside
+* limqa_negm and limqa_capbank, whose own wiring comes with their extraction.
+cw_tank_p tank_p vss 30f
+cw_tank_n tank_n vss 30f
+cw_tank tank_p tank_n 5f
 cw_in_p in_p vss 15f
 cw_in_n in_n vss 15f
 cw_out_p out_p vss 20f
