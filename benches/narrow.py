@@ -52,6 +52,10 @@ def decay_after_kick(setup, tail, cap):
     return measure.decay_time(time[after], ring[after])
 
 
+def step(text):
+    print(f"narrow: {text}", file=sys.stderr, flush=True)
+
+
 def report(name, figure, form):
     """Print a figure, or say on stderr why it has none; a missing figure fails its row."""
     try:
@@ -66,21 +70,26 @@ def main():
     parser.add_argument("--code", default="auto", help="auto runs the calibration, else a fixed tail code")
     args = parser.parse_args()
     setup = Setup(args.corner, ROOT / "build" / "sim" / args.corner / "narrow")
-    print(f"narrow bench at {setup.corner}, {setup.vdd} V, {setup.temp} C (schematic core)")
+    print(f"narrow bench at {setup.corner}, {setup.vdd} V, {setup.temp} C ({setup.view})")
 
+    step("capacitor code from NARROW AC at the predicted held code")
     cap, centres = bench.choose_cap(setup, "start")
     for code in (cap - 1, cap, cap + 1):
         if code in centres:
             label = {cap - 1: "below", cap: "chosen", cap + 1: "above"}[code]
             print(f"fc_error_{label}_pct = {measure.fc_error_pct(centres[code]):.4f}")
     print(f"cap_code = {cap}")
+    print(f"bank_reach_high_pct = {(centres[0] / measure.F_TARGET - 1) * 100:.4f}")
+    print(f"bank_reach_low_pct = {(1 - centres[15] / measure.F_TARGET) * 100:.4f}")
 
+    step("AC over tail codes 0 to 31 and the pole fit")
     resonances = bench.tail_sweep(setup, "sweep", cap)
     onset, _ = bench.held_prediction(resonances)
     print(f"onset_code = {onset}")
     report("gm_step", lambda: measure.gm_step(resonances, onset) * 1e6, "{:.2f}")
 
     if args.code == "auto":
+        step("calibration transient with limqa_cal in d_cosim (several minutes)")
         result = bench.calibrate(setup, "calibration", cap)
         held = result["code"]
         print(f"done = {result['done']}")
@@ -92,14 +101,16 @@ def main():
         held = int(args.code)
     print(f"code_margin = {onset - held}")
 
+    step(f"AC at the held code {held}")
     freq, response = held_response(setup, held, cap, resonances[held].f0)
-    if args.code == "auto":
-        difference = abs(result["vth"] - bench.sweep_vth(setup, "held_ac")) * 1e6
-        print(f"vth_draw_difference_uv = {difference:.1f}")
+    bench.require_draw_check(setup)
     f_peak, gain_db = measure.peak(freq, np.abs(response))
     print(f"gain_db = {gain_db:.3f}")
     print(f"fc_error_pct = {measure.fc_error_pct(f_peak):.4f}")
     report("q", lambda: measure.q_from_3db(freq, np.abs(response)), "{:.2f}")
+    step("noise at the held code")
+    print(f"nf_narrow_db = {bench.noise_figure(setup, 'held_noise', held, cap, f_peak):.3f}")
+    step("kick and ring-down at the held code")
     report("decay_us", lambda: decay_after_kick(setup, held, cap) * 1e6, "{:.4f}")
     return 0
 

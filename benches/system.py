@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from limqa import bench, measure, netlist
-from limqa.spice import ROOT, LEAF_CELLS, Setup, SimError
+from limqa.spice import ROOT, Setup, SimError
 
 # timeline in ns
 RAMP = 500
@@ -26,16 +26,12 @@ END = WIDE_WINDOW[1] + 10
 TONE_V = math.sqrt(8 * 100 * 1e-10)
 
 
-def stressed_devices():
+def stressed_devices(setup):
     """Transistors on the tank nets, and every device of the slices and the bank."""
-    files = [ROOT / "cells" / f"{cell}.spice" for cell in LEAF_CELLS + ["limqa_core"]]
-    subckts = netlist.read_subckts(files)
-    ports = subckts["limqa_core"][0]
-    devices = netlist.transistors(subckts, "limqa_core", "xcore", [p if p != "vss" else "0" for p in ports])
     tank = {"tank_p", "tank_n"}
-    return [(path, nodes) for path, nodes in devices
-            if tank & {nodes["d"], nodes["g"], nodes["s"]}
-            or path.startswith(("xcore.xnegm.", "xcore.xbank."))]
+    return [device for device in bench.core_devices(setup)
+            if tank & {device[1]["d"], device[1]["g"], device[1]["s"]}
+            or device[0].startswith(("xcore.xnegm.", "xcore.xbank."))]
 
 
 def volt(node):
@@ -75,7 +71,8 @@ def body(setup, cap, pairs):
             "let vin = v(in_p)-v(in_n)\n"
             "let vout = v(out_p)-v(out_n)\n"
             f"meas tran vin_pp pp vin {window(GAIN_WINDOW)}\n"
-            f"meas tran vout_pp pp vout {window(GAIN_WINDOW)}\n"
+            f"meas tran vout_pp pp vout {window(GAIN_WINDOW)}\n" +
+            bench.probe_lines(setup) +
             ".endc\n")
 
 
@@ -84,13 +81,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     setup = Setup(args.corner, ROOT / "build" / "sim" / args.corner / "system")
-    print(f"system bench at {setup.corner}, {setup.vdd} V, {setup.temp} C (schematic core)")
+    print(f"system bench at {setup.corner}, {setup.vdd} V, {setup.temp} C ({setup.view})")
 
     cap, _ = bench.choose_cap(setup, "start")
     print(f"cap_code = {cap}")
 
-    pairs = netlist.stress_pairs(stressed_devices())
+    pairs = netlist.stress_pairs(stressed_devices(setup))
     figures = setup.run("system", "LIMQA whole circuit", body(setup, cap, pairs))
+    bench.require_draw_check(setup)
 
     print(f"done = {bench.logic_level(figures, 'done', setup.vdd)}")
     print(f"error = {bench.logic_level(figures, 'error', setup.vdd)}")

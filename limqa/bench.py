@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from limqa import measure
-from limqa.spice import SimError
+from limqa import measure, netlist
+from limqa.spice import ROOT, SimError
 
 F_RF = 915e6
 START_CAP = 7
@@ -23,7 +23,8 @@ BOARD = """\
 xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
 rsrc_p src_drive_p src_p 50
 rsrc_n src_drive_n src_n 50
-iref vdd iref 10u
+.include $ROOT/benches/lib/reference.spice
+xreference iref vdd 0 limqa_reference
 """
 
 STATIC_PINS = ["tail4", "tail3", "tail2", "tail1", "tail0", "cap3", "cap2", "cap1", "cap0", "det_en", "az"]
@@ -57,7 +58,7 @@ def ac_body(setup, points, sweep=SWEEP):
     """AC runs of the core for each (tail, cap) point, one wrdata file each."""
     start, stop, count = sweep
     first = code_levels(*points[0])
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", VTH_LINES.rstrip()]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op", probe_lines(setup).rstrip()]
     for tail, cap in points:
         control.append(alter_lines(setup.vdd, code_levels(tail, cap)).rstrip())
         control.append(f"ac lin {count} {start} {stop}")
@@ -122,12 +123,48 @@ CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
 BURST_V = 0.8e-3
 COSIM = '.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/limqa_cal_cosim"]\n'
 
-# The negative-gm reference diode, printed by the calibration run (at its end) and by the
-# held-code AC run, to show that both runs drew the same mismatch. Its bias does not move
-# with the tank. d_cosim allows a single analysis, so the calibration run cannot print it
-# from an operating point.
-VTH_PROBE = "@m.xcore.xnegm.xdiode.msky130_fd_pr__nfet_01v8[vth]"
-VTH_LINES = f"op\nlet vth_probe = {VTH_PROBE}\necho vth_probe = $&vth_probe\n"
+# Mismatch probes: every run of a bench prints the threshold shift that the kit's
+# mismatch draw gave these devices, and Setup fails the bench when two runs differ.
+# The shift (delvto) does not move with bias, so a transient and an AC run compare.
+def core_devices(setup):
+    """Every transistor of the core as the bench simulates it, flattened under xcore."""
+    subckts = netlist.read_subckts(setup.cell_files + [ROOT / "cells" / "limqa_core.spice"])
+    ports = subckts["limqa_core"][0]
+    return netlist.transistors(subckts, "limqa_core", "xcore", [p if p != "vss" else "0" for p in ports])
+
+
+def _widest(devices):
+    return max(devices, key=lambda device: device[3].get("w", 0.0), default=None)
+
+
+PROBES = {
+    "negm_diode": lambda devices: next((d for d in devices if d[0].startswith("xcore.xnegm.")
+                                        and d[1]["d"] == d[1]["g"] == "xcore.ib_negm"), None),
+    "negm_tail": lambda devices: next((d for d in devices if d[0].startswith("xcore.xnegm.")
+                                       and d[1]["g"] == "xcore.ib_negm" != d[1]["d"]), None),
+    "bank_switch": lambda devices: _widest([d for d in devices if d[0].startswith("xcore.xbank.")
+                                            and d[2].endswith("nfet_01v8")]),
+    "detector_sense": lambda devices: next((d for d in devices if d[1]["g"] == "xcore.xdetector.sense"), None),
+}
+
+
+def probe_lines(setup):
+    """Control lines that print each probe's threshold shift after the deck's analysis."""
+    devices = core_devices(setup)
+    lines = []
+    for name, pick in PROBES.items():
+        device = pick(devices)
+        if device is None:
+            raise SimError(f"no device for the mismatch probe {name}")
+        path, _, model, _ = device
+        lines.append(f"let probe_{name} = @m.{path}.m{model}[delvto]")
+        lines.append(f"echo probe_{name} = $&probe_{name}")
+    return "\n".join(lines) + "\n"
+
+
+def require_draw_check(setup, runs=2):
+    if setup.draw_runs < runs:
+        raise SimError(f"only {setup.draw_runs} runs printed the mismatch probes, {runs} needed")
 
 
 def source_lines(tone_start_ns=None, tone_v=0.0):
@@ -191,19 +228,39 @@ def calibrate(setup, name, cap):
             "save v(tank_p) v(tank_n) v(det) v(burst_env) v(done) v(error) v(det_en) v(az)"
             " v(code4) v(code3) v(code2) v(code1) v(code0)\n"
             f"tran {MAX_STEP} {CAL_END_NS}n 0 {MAX_STEP}\n" +
-            pin_finds(CAL_END_NS - 20) + VTH_LINES.replace("op\n", "") +
+            pin_finds(CAL_END_NS - 20) + probe_lines(setup) +
             ".endc\n")
     figures = setup.run(name, "LIMQA calibration transient", body)
-    if "vth_probe" not in figures:
-        raise SimError("calibration run printed no vth_probe")
-    return {"code": read_code(figures, setup.vdd), "vth": figures["vth_probe"],
+    return {"code": read_code(figures, setup.vdd),
             "done": logic_level(figures, "done", setup.vdd),
             "error": logic_level(figures, "error", setup.vdd)}
 
 
-def sweep_vth(setup, name):
-    """The probe threshold printed by an AC sweep run, read back from its log."""
-    for line in (setup.rundir / f"{name}.log").read_text().splitlines():
-        if line.startswith("vth_probe ="):
-            return float(line.split("=")[1])
-    raise SimError(f"{name} printed no vth_probe")
+# Noise
+
+NOISE_BOARD = """\
+.include $ROOT/benches/lib/board.spice
+xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
+.include $ROOT/benches/lib/reference.spice
+xreference iref vdd 0 limqa_reference
+vin source_drive src_n dc 0 ac 1
+rsource source_drive src_p 100 temp=16.85
+rreference_p src_p 0 1meg noisy=0
+rreference_n src_n 0 1meg noisy=0
+"""
+
+
+def noise_figure(setup, name, tail, cap, f_centre):
+    """Spot noise figure at f_centre from .noise, 100 ohm differential source at 290 K."""
+    body = (CORE + NOISE_BOARD +
+            "vsup vdd 0 {vdd}\n" +
+            pin_sources(setup.vdd, code_levels(tail, cap)) +
+            ".control\n"
+            f"noise v(out_p,out_n) vin lin 1 {f_centre:.6e} {f_centre:.6e} 1\n"
+            "let nf_db = 20*log10(onoise_spectrum/onoise_rsource)\n"
+            "echo nf_db = $&nf_db\n"
+            ".endc\n")
+    figures = setup.run(name, f"LIMQA {name}: noise figure", body)
+    if "nf_db" not in figures:
+        raise SimError(f"{name} printed no nf_db")
+    return figures["nf_db"]

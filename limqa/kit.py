@@ -14,11 +14,22 @@ CORNERS = {
     "ff": ("ff", 1.98, 85, "low"),
 }
 
+# crossings the specification's ranges allow, run outside CI
+CROSSINGS = {
+    "ss_1v98": ("ss", 1.98, -40, "high"),
+    "ff_1v62": ("ff", 1.62, 85, "low"),
+    "ss_plow": ("ss", 1.62, -40, "low"),
+    "ff_phigh": ("ff", 1.98, 85, "high"),
+    "tt_phigh": ("tt", 1.8, 27, "high"),
+    "tt_plow": ("tt", 1.8, 27, "low"),
+}
+
 
 def corner(name):
-    if name not in CORNERS:
-        raise SystemExit(f"unknown corner '{name}' (tt, ss or ff)")
-    return CORNERS[name]
+    known = {**CORNERS, **CROSSINGS}
+    if name not in known:
+        raise SystemExit(f"unknown corner '{name}' ({', '.join(known)})")
+    return known[name]
 
 
 def header(name, temp=None, vdd=None):

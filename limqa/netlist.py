@@ -25,29 +25,54 @@ def logical_lines(text):
     return lines
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def value(text, scope):
+    """A SPICE parameter value: a number with an optional scale suffix, or {expression}."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        try:
+            return float(eval(text[1:-1], {"__builtins__": {}}, dict(scope)))
+        except Exception as error:
+            raise NetlistError(f"cannot evaluate {text}: {error}") from None
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", text)
+    if not match:
+        raise NetlistError(f"cannot read the value {text}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
 def read_subckts(paths):
-    """{name: (ports, [(instance, nodes, model)])} from the .subckt blocks of the files."""
+    """{name: (ports, [(instance, nodes, model, params)], defaults)} from the .subckt blocks of the files."""
     subckts = {}
     current = None
     for path in paths:
         for line in logical_lines(Path(path).read_text()):
-            words = line.lower().split()
+            words = re.sub(r"\s*=\s*", "=", line.lower()).split()
             if words[0] == ".subckt":
                 current = words[1]
-                subckts[current] = ([w for w in words[2:] if "=" not in w], [])
+                defaults = dict(w.split("=", 1) for w in words[2:] if "=" in w)
+                subckts[current] = ([w for w in words[2:] if "=" not in w], [], defaults)
             elif words[0] == ".ends":
                 current = None
             elif current and words[0][0] == "x":
                 plain = [w for w in words[1:] if "=" not in w]
-                subckts[current][1].append((words[0], plain[:-1], plain[-1]))
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                subckts[current][1].append((words[0], plain[:-1], plain[-1], params))
     return subckts
 
 
-def transistors(subckts, top, instance, connections):
-    """Every MOS under `instance` of `top`, as (path, {d, g, s, b: node}) with flat node names."""
+def transistors(subckts, top, instance, connections, overrides=None):
+    """Every MOS under `instance` of `top`, as (path, {d, g, s, b: node}, model, params), flat node names.
+
+    params holds the device's numeric values with the subcircuit parameters filled in.
+    """
     if top not in subckts:
         raise NetlistError(f"no subcircuit {top}")
-    ports, children = subckts[top]
+    ports, children, defaults = subckts[top]
+    scope = {}
+    for key, text in {**defaults, **(overrides or {})}.items():
+        scope[key] = text if isinstance(text, float) else value(text, scope)
     if len(ports) != len(connections):
         raise NetlistError(f"{instance}: {len(connections)} nodes for {len(ports)} ports of {top}")
     mapping = dict(zip(ports, connections))
@@ -58,14 +83,16 @@ def transistors(subckts, top, instance, connections):
         return mapping.get(node, f"{instance}.{node}")
 
     found = []
-    for name, nodes, model in children:
+    for name, nodes, model, params in children:
         path = f"{instance}.{name}"
         if model in MOS_MODELS:
             if len(nodes) != 4:
                 raise NetlistError(f"{path}: a MOS needs four nodes")
-            found.append((path, dict(zip("dgsb", (flat(n) for n in nodes)))))
+            numbers = {key: value(text, scope) for key, text in params.items()}
+            found.append((path, dict(zip("dgsb", (flat(n) for n in nodes))), model, numbers))
         elif model in subckts:
-            found.extend(transistors(subckts, model, path, [flat(n) for n in nodes]))
+            passed = {key: value(text, scope) for key, text in params.items()}
+            found.extend(transistors(subckts, model, path, [flat(n) for n in nodes], passed))
         elif not model.startswith("sky130_fd_pr__"):
             raise NetlistError(f"{path}: no subcircuit {model}")
     return found
@@ -74,7 +101,7 @@ def transistors(subckts, top, instance, connections):
 def stress_pairs(devices):
     """Terminal pairs whose voltage is bounded by the stress limit: gs, gd and ds of each device."""
     pairs = []
-    for path, nodes in devices:
+    for path, nodes, *_ in devices:
         for a, b in (("g", "s"), ("g", "d"), ("d", "s")):
             if nodes[a] != nodes[b]:
                 pairs.append((f"{path}:{a}{b}", nodes[a], nodes[b]))

@@ -1,19 +1,36 @@
 """make sim and make sweep: the benches at one corner, outside signoff."""
 
 import argparse
+import re
 import runpy
 import sys
 
-from limqa import bench, measure
-from limqa.spice import ROOT, Setup, SimError
+from limqa import bench, kit, measure
+from limqa.spice import ROOT, LEAF_CELLS, Setup, SimError, cell_file
 
-VIEW = "schematic"
+INCLUDE = re.compile(r"^\.include \$ROOT/(\S+)\.spice$", re.MULTILINE)
+
+
+def expand(text):
+    """Inline the bench library and point cell includes at the view in use (extracted once drawn)."""
+    def replace(match):
+        name = match[1]
+        if name.startswith("cells/") and name[6:] in LEAF_CELLS:
+            return f".include {cell_file(name[6:])}"
+        if name.startswith("benches/lib/wide_core"):
+            return expand((ROOT / f"{name}.spice").read_text())
+        return match[0]
+    return INCLUDE.sub(replace, text)
+
+
+def step(text):
+    print(f"sim: {text}", flush=True)
 
 
 def run_deck(setup, name):
     """A plain bench deck with this corner's header in front of it."""
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    body = expand("\n".join(lines[1:])).replace("$ROOT", str(ROOT))
     path = setup.rundir / f"{name}.sp"
     path.write_text(f"{lines[0]}\n{setup.header}{body}\n")
     figures = setup.run_file(path)
@@ -24,7 +41,7 @@ def run_deck(setup, name):
 def sweep(setup):
     cap, _ = bench.choose_cap(setup, "start")
     resonances = bench.tail_sweep(setup, "sweep", cap)
-    print(f"tail sweep at {setup.corner} with capacitor code {cap} ({VIEW} core, AC poles)")
+    print(f"tail sweep at {setup.corner} with capacitor code {cap} ({setup.view}, AC poles)")
     print(f"{'code':>4} {'f0 MHz':>9} {'Q':>9} {'gnet uS':>9}")
     for code, r in resonances.items():
         print(f"{code:4d} {r.f0 / 1e6:9.2f} {r.q:9.1f} {r.gnet() * 1e6:9.1f}")
@@ -36,7 +53,7 @@ def sweep(setup):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--corner", default="tt", choices=[*kit.CORNERS, *kit.CROSSINGS])
     parser.add_argument("--mode", default="narrow", choices=["narrow", "wide"])
     parser.add_argument("--code", default="auto")
     parser.add_argument("--sweep", action="store_true")
@@ -45,15 +62,24 @@ def main():
         parser.error("--code is auto or 0 to 31")
 
     setup = Setup(args.corner, ROOT / "build" / "sim" / args.corner)
-    print(f"LIMQA at {setup.corner}: {setup.vdd} V, {setup.temp} C, {VIEW} core")
+    print(f"LIMQA at {setup.corner}: {setup.vdd} V, {setup.temp} C, {setup.view}")
     if args.sweep:
+        step("AC over capacitor and tail codes, then the pole fit")
         sweep(setup)
-    elif args.mode == "wide":
-        run_deck(setup, "wide")
-        run_deck(setup, "noise")
     else:
-        sys.argv = ["narrow.py", "--corner", args.corner, "--code", args.code]
-        runpy.run_path(str(ROOT / "benches" / "narrow.py"), run_name="__main__")
+        if args.mode == "narrow":
+            step("NARROW benches: AC sweeps, calibration transient, AC, .noise and kick at the held code")
+            sys.argv = ["narrow.py", "--corner", args.corner, "--code", args.code]
+            try:
+                runpy.run_path(str(ROOT / "benches" / "narrow.py"), run_name="__main__")
+            except SystemExit as stop:
+                if stop.code:
+                    raise SimError("the NARROW bench failed")
+        step("WIDE AC at the capacitor code nearest 915 MHz")
+        run_deck(setup, "wide")
+        step("WIDE .noise at the tank centre")
+        run_deck(setup, "noise")
+    step(f"decks, logs and waveform tables are in {setup.rundir}")
 
 
 if __name__ == "__main__":

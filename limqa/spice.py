@@ -11,6 +11,8 @@ from limqa import kit
 
 ROOT = kit.ROOT
 LEAF_CELLS = ["limqa_bias", "limqa_gain", "limqa_negm", "limqa_capbank", "limqa_buffer", "limqa_detector"]
+DRAWN_CELLS = ["limqa_negm", "limqa_capbank"]
+EXTRACTED = ROOT / "build" / "extracted"
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 FAILURE = re.compile(r"^\s*(error|fatal)\b\s*(on line|[:(])|simulation\(s\) aborted|doAnalyses:|"
@@ -21,6 +23,14 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+=.*)?$")
 
 class SimError(RuntimeError):
     """ngspice failed, or left out a result the bench needs."""
+
+
+def cell_file(cell):
+    """A leaf cell's netlist outside signoff: its extraction once drawn and extracted."""
+    extracted = EXTRACTED / f"{cell}.spice"
+    if cell in DRAWN_CELLS and extracted.exists():
+        return extracted
+    return ROOT / "cells" / f"{cell}.spice"
 
 
 class Setup:
@@ -34,13 +44,20 @@ class Setup:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.rundir = Path(os.environ["SIGNOFF_DIR"])
             self.header = f".include {os.environ['SIGNOFF_HEADER']}\n"
-            self.cells = f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            self.cell_files = [Path(os.environ["SIGNOFF_NETLIST"])]
+            self.view = "netlist from signoff"
         else:
             self.corner = corner or "tt"
             _, self.vdd, self.temp, _ = kit.corner(self.corner)
             self.rundir = Path(rundir or ROOT / "build" / "sim" / self.corner)
             self.header = kit.header(self.corner)
-            self.cells = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in LEAF_CELLS)
+            self.cell_files = [cell_file(cell) for cell in LEAF_CELLS]
+            drawn = [path.stem for path in self.cell_files if path.parent == EXTRACTED]
+            self.view = (f"{' and '.join(drawn)} extracted, the rest schematic" if drawn
+                         else "schematic core")
+        self.cells = "".join(f".include {path}\n" for path in self.cell_files)
+        self.draw = None
+        self.draw_runs = 0
         self.rundir.mkdir(parents=True, exist_ok=True)
         (self.rundir / ".spiceinit").write_text(SPICEINIT)
 
@@ -78,7 +95,25 @@ class Setup:
                     figures[match[1]] = float(match[2])
                 except ValueError:
                     pass
+        self.check_draw(name, figures)
         return figures
+
+    def check_draw(self, name, figures):
+        """Every run of a bench must see the same mismatch draw on the probed devices."""
+        draw = {key: value for key, value in figures.items() if key.startswith("probe_")}
+        if not draw:
+            return
+        if self.draw is None:
+            self.draw = (name, draw)
+        else:
+            first, reference = self.draw
+            if set(draw) != set(reference):
+                raise SimError(f"{name} printed probes {sorted(draw)}, {first} printed {sorted(reference)}")
+            for key, value in draw.items():
+                if abs(value - reference[key]) > 1e-6 * abs(reference[key]) + 1e-9:
+                    raise SimError(f"mismatch draw differs between runs: {key} is {value:.6g} V in {name} "
+                                   f"and {reference[key]:.6g} V in {first}")
+        self.draw_runs += 1
 
     def table(self, filename):
         return read_table(self.rundir / filename)

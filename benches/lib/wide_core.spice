@@ -7,13 +7,14 @@
 .include $ROOT/cells/limqa_detector.spice
 .include $ROOT/cells/limqa_core.spice
 .include $ROOT/benches/lib/board.spice
+.include $ROOT/benches/lib/reference.spice
 
 xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref
 + tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az det limqa_core
 xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
 
 vsup vdd 0 {vdd}
-iref vdd iref 10u
+xreference iref vdd 0 limqa_reference
 
 * WIDE after calibration: tail off, detector off
 vlow low_drive 0 0
