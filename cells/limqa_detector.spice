@@ -1,25 +1,28 @@
 * Tank envelope detector with RF preamplifier, rectifier and auto-zeroed comparator
 .subckt limqa_detector tank_p tank_n det_en az det ibias vdd vss
 
-* reference input
-* The beta multiplier below sets the detector's currents, so the reference only ends in its diode.
+* comparator bias from the reference
+* The comparator runs from the 10 uA reference rather than the beta multiplier, so its
+* current and speed hold at ss and -40 C and its current does not rise at ff.
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, about 0.75 V
+xmcn pcomp ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
+xmcd pcomp pcomp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the comparator loads
 * start-up: kick stays high, and xmst pulls on the PMOS mirror, until nbias comes up
-xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
-xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low once the loop runs
+xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, 0.8 to 2.2 uA over the corners
+xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a whole unit, so it sinks several times what xmsu gives
 xmst pbias kick vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ several uA while kick is high
 
 * Bias from a beta multiplier, so gm tracks 1/R of the same poly as the loads and the gain holds over corners.
-xmna nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, about 12 uA
-xmnb pbias nbias degen vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ ratio 8 sets n*UT*ln 8 across the resistor
-xrdegen degen vss vss sky130_fd_pr__res_high_po W=0.35 L=7 $ about 7.6 kOhm
-xmpa nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
-xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmpa
+xmna nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, about 12 uA, large because its offset sets the loop current
+xmnb pbias nbias degen vss sky130_fd_pr__nfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ ratio 8 sets n*UT*ln 8 across the resistor
+xrdegen degen vss vss sky130_fd_pr__res_high_po W=0.35 L=6.3 $ 7.2 kOhm
+xmpa nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for output resistance and matching
+xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmpa
 
 * input gate bias
-xmps vgate pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-xmbr vgate vgate vrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ input device at a quarter size and current
-xmbt vrep vrep vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail unit, so the tail sits at its own gate voltage
+xmps vgate pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+xmbr vgate vgate vrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ input device at 0.4 of its size and current
+xmbt vrep vrep vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit, so the tail sits at its own gate voltage
 
 * tank coupling
 xcin_p tank_p gate_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, ten times the gate
@@ -29,23 +32,30 @@ xrg_n vgate gate_n vss sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kOhm, 5 uS d
 
 * The preamplifier and rectifier stay biased with det_en low, so the tank sees the same load in
 * NARROW as during calibration and rect does not step when the comparator is enabled.
-xm1p out1_n gate_p tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moderate inversion at 48 uA
-xm1n out1_p gate_n tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moderate inversion at 48 uA
-xm1t tail1 nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight units
-xr1p vdd out1_p vss sky130_fd_pr__res_high_po W=0.35 L=4 $ 4.8 kOhm, pole near 1.6 GHz
-xr1n vdd out1_n vss sky130_fd_pr__res_high_po W=0.35 L=4 $ 4.8 kOhm, pole near 1.6 GHz
+xm1p out1_n gate_p tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ moderate inversion at 30 uA
+xm1n out1_p gate_n tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ moderate inversion at 30 uA
+xm1t tail1 nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five units
+xr1p vdd out1_p vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ 7.3 kOhm, 0.22 V drop
+xr1n vdd out1_n vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ 7.3 kOhm, 0.22 V drop
 
 * stage 2
-xm2p out2_n out1_p tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as stage 1
-xm2n out2_p out1_n tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as stage 1
-xm2t tail2 nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight units
-xr2p vdd out2_p vss sky130_fd_pr__res_high_po W=0.35 L=4 $ as stage 1
-xr2n vdd out2_n vss sky130_fd_pr__res_high_po W=0.35 L=4 $ as stage 1
+xm2p out2_n out1_p tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ as stage 1
+xm2n out2_p out1_n tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ as stage 1
+xm2t tail2 nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five units
+xr2p vdd out2_p vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ as stage 1
+xr2n vdd out2_n vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ as stage 1
 
 * rectifier
-xmrp vdd out2_p rect vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion, rect rises with the square of the swing
-xmrn vdd out2_n rect vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion, rect rises with the square of the swing
-xmrt rect nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+* The rectifier's gates are AC-coupled and biased together, because the preamplifier's DC
+* offset reaches 0.2 V between out2_p and out2_n in mismatch, which leaves one rectifier
+* device off and halves the rectified signal.
+xck_p out2_p rin_p sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF, twenty times the gate
+xck_n out2_n rin_n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF, twenty times the gate
+xrk_p vgate rin_p vss sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kOhm, corner near 16 MHz
+xrk_n vgate rin_n vss sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kOhm, corner near 16 MHz
+xmrp vdd rin_p rect vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion, rect rises with the square of the swing
+xmrn vdd rin_n rect vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion, rect rises with the square of the swing
+xmrt rect nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
 xcr rect vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF against the 1.8 GHz ripple, falls at 30 mV/ns
 
 * threshold
@@ -55,16 +65,20 @@ xcc rect sense sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2.1 pF, sets the threshold
 xcth az_local sense sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 $ 5.4 fF, 4.7 mV at rect
 xmaz sense az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the 2.1 pF node within one cycle at ss, injects under 1 mV
 * The PMOS half keeps the switch on at ss and 1.62 V, where the trip point sits too near vdd
-* for the NMOS alone. Its well is tied to amp1, so it carries no body effect.
-xmazp sense az_b amp1 amp1 sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS against hole mobility
+* for the NMOS alone. Its well follows amp1 only while az is high, so it has no body effect
+* there, and goes to vdd for the hold. A well left on amp1 forward-biases the junction on
+* sense when amp1 falls to 0.05 V with det high, and bleeds the held charge.
+xmazp sense az_b amp1 azwell sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS against hole mobility
+xmwn azwell az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
+xmwp azwell az_local vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
 
 * comparator
-xmhd vcomp det_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small drop at 50 uA
+xmhd vcomp det_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small drop at 45 uA
 * Current-source loads set the first two stages' speed, because inverters at their trip point
 * run in deep subthreshold at ss and -40 C and take most of the wait to recover.
-xma1p amp1 pbias vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 24 uA slews sense onto its trip point within the first auto-zero
+xma1p amp1 pcomp vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA slews sense onto its trip point within the first auto-zero
 xma1n amp1 sense vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ auto-zeroed to its own gate voltage
-xma2p amp2 pbias vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the first stage
+xma2p amp2 pcomp vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the first stage
 xma2n amp2 amp1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the first stage, so amp1 biases it
 xma3p amp3 amp2 vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, little current while amp2 sits mid-rail
 xma3n amp3 amp2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little current while amp2 sits mid-rail

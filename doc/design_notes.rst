@@ -1,10 +1,12 @@
 LIMQA design notes
 ==================
 
-Each entry is a failure met while building the first schematic core, with its
-cause and the fix that went in. Block figures come from the block testbenches
-under ``benches/blocks`` run with ``tools/blocksim``; core figures from
-``make sim`` or ``signoff sim``, all on the schematic.
+Each entry is a failure met while building the core, with its cause and the
+fix that went in. Block figures come from the block testbenches under
+``benches/blocks`` run with ``tools/blocksim``, and core figures from ``make
+sim``, ``signoff sim`` or the bench scripts. Entries up to the first core
+calibration are on the schematic. From the drawing of limqa_negm and
+limqa_capbank on, a figure says whether it comes from their extraction.
 
 Gain stage
 ----------
@@ -56,8 +58,75 @@ Unit tail current 24.45 µA instead of 23 µA
    tail width went from 4.6 to 4.35 µm, giving 23.35 µA and a step of
    57.4 µS at tt.
 
+Slice tails at 2.11 V during high-code trials
+   In the system bench at ff a unit's common source rode up with the tank's
+   peak (about 0.7 V a side above vdd) while the tail's source sat at vss,
+   so the tail saw 2.11 V drain-source. A first cascode with the enable
+   switch still under the tail reached 2.15 V, because the node between
+   tail and switch was kicked below ground when the switch opened, and the
+   switch's gate, driven to vdd against vss, passed 1.98 V with any ripple on
+   its pin. The slice now has one cascode with its gate on vdd, then the
+   switch, then the unit tails with their sources on vss. The cascode holds
+   the tails below vdd minus its Vgs and sits in triode at DC, so it costs no
+   headroom at ss. The diode's dummy switch went with the foot node, and the
+   tail width went from 4.35 to 4.48 µm to restore 23 µA. The cell's worst
+   device voltage in the stress testbench (±0.75 V a side, codes stepping
+   15 to 16) is 1.66 V at ff and 1.58 V at ss.
+
+First drawn array added 83 fF a side to the tank
+   It had four tank tracks a row with tank_p beside tank_n. Rows that hold
+   one side each, with one drain and one gate track on m3 nearest the
+   devices, brought the extracted cell to 46 fF a side above the schematic.
+
 Capacitor bank
 --------------
+
+Switch gate at vdd passed the stress limit
+   An on switch had its gate at vdd and its nodes near 0 V, so tank ripple
+   took Vgs to 1.985 V at ff. The drivers now run on a rail at 19/20 of vdd
+   from a 1 MΩ res_high_po ladder, which gives 1.88 V of drive at ff and
+   1.54 V at ss. The input buffers pull down to a ladder tap at vdd/20, since
+   their NMOS otherwise saw exactly 1.98 V plus 70 µV of coupled ripple in the
+   extraction.
+
+Off level at 2/3 vdd with a small node parasitic
+   Once the switch nodes carry little parasitic capacitance an off node
+   swings with nearly the whole tank swing, and reached 2.07 V at ff. The off
+   level moved to vdd/2, taken from the same ladder, which keeps the off
+   nodes between 0.46 and 1.57 V extracted at ff under ±0.75 V a side. The
+   level PMOS then sat in weak inversion at ss with its well on vdd, and the
+   off nodes were still 0.1 V high 1 µs after the ramp. Its well now sits on
+   the off level.
+
+Drawn bank steps of 1.64 to 2.44% at ss
+   Node lines of different bits ran side by side through a shared channel
+   (3 to 12 fF of coupling), and neighbouring top plates coupled. Grounded
+   shield lines between bits, node lines that drop straight onto bias
+   resistors under the array, and vss strips on metal 4 between the top
+   plates fixed it. Bit 3 then came out 4% heavy a unit, because the low bits
+   carry more wiring a unit, so the switch widths went to 10, 11.3, 12.5 and
+   15.7 µm for bits 0 to 3. The extracted steps are 1.62 to 1.67% at tt, 1.92
+   to 1.95% at ss and 1.36 to 1.45% at ff (``signoff run
+   signoff/limqa_capbank.toml``). The schematic alone lacks about 6 to 9 fF of
+   node wiring a unit and reads 1.55 to 2.14% at ss, so only the extraction
+   meets the bank's row.
+
+Bank loss rose with the segmented bias resistors
+   Each switch node still sees 300 kΩ, now as six 53.5 µm segments so that
+   the lumped end capacitance of one long bar does not land on the node. The
+   segments show the poly's distributed RC, and the bank's loss at tt is
+   11.4 µS at code 0 and 18.6 µS at code 15 on the extraction (4.3 and
+   14.2 µS on the old schematic). The calibration absorbs it.
+
+Extracted core landed at capacitor code 0 at tt
+   The drawn bank adds about 100 fF of fixed tank capacitance, and the drawn
+   negative-gm cell 46 fF a side. With the old fixed MIMs the narrow bench
+   chose code 1 at tt, and at ss even code 0 sat 4.1% below 915 MHz. The
+   fixed MIMs went from 14.26 to 13.36 µm and the core's estimated tank wire
+   loads from 45 to 30 fF a side. On the extracted core code 0 then sits
+   0.73% above 915 MHz at ss and code 15 0.57% below it at ff, with the best
+   codes 1, 7 and 14 at ss, tt and ff (``benches/narrow.py``, auto, at each
+   corner).
 
 Bank steps not uniform (1.45% for the LSB, 1.90% at 7 to 8)
    The kit model lumps about 6 fF at each end of a bias resistor, and the low
@@ -72,13 +141,13 @@ Tank 1.4% high at code 7 once the core was wired
 
 On-switch Vgs 1.985 V at ff and 1.98 V
    The gate sits at vdd and the switch node ripples by about 5 mV under full
-   tank swing. It stays listed in stress_v and is open.
+   tank swing. The drivers later moved to a rail below vdd (below).
 
 No spare tuning range at ss and ff
    In the CI run the best capacitor code is 0 at ss (0.44% off 915 MHz) and 15
    at ff (0.25% off), so the bank has no code to spare at either end of the
-   MIM spread. The fc_error row is met, but the extracted core must not add
-   more spread. This is open for the layout, where the fixed MIM is trimmed.
+   MIM spread. The fc_error row was met, but the extracted core must not add
+   more spread. The bank was re-centred on the extraction (below).
 
 Detector
 --------
@@ -86,8 +155,8 @@ Detector
 Preamplifier gain spread of 12.4 to 20.4 dB over the corners
    With a fixed 10 µA bias, gm and the poly load resistors drift in opposite
    directions. The detector now biases itself from a beta multiplier on the
-   same poly, which brings the spread to 15.9 to 18.6 dB. ibias only starts
-   the loop.
+   same poly, which brings the spread to 15.9 to 18.6 dB. ibias at first only
+   started the loop (it now biases the comparator, see below).
 
 Threshold 25 mV at tt
    The input coupling capacitor was enlarged (20 to 32 µm) and the threshold
@@ -116,8 +185,9 @@ Auto-zero switch off at ss, 1.62 V
    sees less than its body-affected threshold at ss and −40 °C, and the
    threshold read 26.7 mV. A PMOS in parallel, with its well tied to the
    comparator side so it has no body effect, keeps the switch on. The
-   threshold reads 10.2, 9.8 and 11.9 mV at tt, ss and ff on the detector
-   bench (``tools/blocksim CORNER benches/detector.sp``).
+   threshold read 10.2, 9.8 and 11.9 mV at tt, ss and ff on the detector
+   bench (``tools/blocksim CORNER benches/detector.sp``). That well later
+   proved to bleed the held charge, see below.
 
 Beta multiplier stuck near zero current on a supply ramp
    The system bench starts from a supply ramp, and there the detector's bias
@@ -128,14 +198,42 @@ Beta multiplier stuck near zero current on a supply ramp
    and an NMOS on nbias that hold a kick node high until the loop runs, and a
    kick device that then pulls on the PMOS mirror. The loop now runs 0.5 µs
    after a 0.5 µs ramp at every corner, with the kick device under 1 nA
-   afterwards (``benches/blocks/detector_startup.sp``).
+   afterwards (``benches/blocks/detector_startup.sp``). The start-up bench
+   (``benches/startup.sp``) now feeds the reference through a PMOS mirror on
+   the ramping supply, and the loop reaches 90% of its final current 0.36 to
+   0.47 µs into the ramp, before the ramp ends, at every corner.
 
 Detector current above its budget at ff
-   With det_en high the detector drew about 316 µA at ff against the 300 µA
-   budget on its block testbench, measured before the comparator's first two
-   stages went from 6 to 24 µA, so it draws more now. The preamplifier and
-   rectifier also stay on with det_en low. The supply rows are met with margin (1.58 mA NARROW at tt), so this is
-   left open for the next pass on the detector.
+   The detector drew 304, 243 and 378 µA at tt, ss and ff with det_en high
+   (detector bench, ``idd_ua``), because the beta multiplier raises every
+   current at ff and the comparator's first stages had gone to 24 µA. The
+   preamplifier tails went from eight to five units, with the input devices
+   at W = 6.25 µm and 7.3 kΩ loads to keep the density and the 0.22 V drop,
+   and the comparator's load stages now run from the 10 µA reference through
+   ibias (20 µA each, flat over corners). It draws 204, 152 and 261 µA now.
+
+Held auto-zero charge bled while det was high
+   The auto-zero PMOS had its well on amp1 to avoid body effect. With det
+   high amp1 falls to about 0.05 V, the switch's junction on the 2.1 pF sense
+   node is forward-biased into that well, and sense drooped 20 to 60 mV/µs.
+   On the new detector bench case (36 mV burst, then a ring held at 18 mV)
+   det toggled through the ring and was low at the decision time at tt and
+   ff. The well (azwell) now follows amp1 through a small NMOS only while az
+   is high and is pulled to vdd by a PMOS for the hold, so no junction on
+   sense can be forward-biased. The drift over a wait is under 10 µV, and the
+   ss threshold stayed at 9.8 mV with that fix alone, well short of the
+   26.7 mV that a well tied to vdd gave.
+
+Threshold spread of 9.5 to 15.9 mV over mismatch after the current cut
+   The preamplifier's offset reached 0.2 V at its output, which made the
+   rectifier one-sided and halved its output, and the bias loop current
+   spread by about ±13%. The rectifier gates are now AC-coupled (100 fF) and
+   biased from vgate, and the loop and mirror devices have twice the area.
+   The spread at tt is 10.9 to 13.8 mV over the eight samples. With the units
+   at L = 1 µm nbias fell about 35 mV and the start-up pull-down lost to the
+   weak pull-up, leaving the kick device feeding 1 to 3 µA into pbias. The
+   pull-down (xmsd) is now a whole unit, and the kick device carries under
+   6 pA once the loop runs.
 
 Calibration logic
 -----------------
@@ -162,12 +260,14 @@ Calibration one code high in a mismatch sample
 Device stress of 2.11 V at ff
    During trials at codes of 16 and above the tank oscillates at about 0.7 V
    peak a side (2.7 V peak to peak differential), and the tail devices of the
-   enabled slices see up to 2.11 V from drain to source (system bench at ff).
-   Next in the list are the bank's gate drivers, level devices and switches at
-   1.995 V. They swing rail to rail at a 1.98 V supply, so the 15 mV of ripple
-   that the tank couples onto them is enough to pass the limit. This is open:
-   a tail cascode or an amplitude limit in the slices is needed, and stiffer
-   bank gate drivers.
+   enabled slices saw up to 2.11 V from drain to source (system bench at ff).
+   Next in the list were the bank's gate drivers, level devices and switches
+   at 1.995 V, because they swung rail to rail at a 1.98 V supply and 15 mV
+   of coupled ripple passed the limit. The slice cascodes and the bank's
+   lower drive rail (both above) fixed it. With limqa_negm and limqa_capbank
+   extracted the largest device voltage during calibration is 1.90 V at ff
+   (``signoff sim signoff/limqa.toml system --corner ff``), on the second
+   recorded attempt.
 
 Benches
 -------

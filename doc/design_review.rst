@@ -162,3 +162,99 @@ Second reading
      - pytest case for fc_error_pct of either sign; the model's two figures
        wait for the model
      - fc_error_pct yes; the model's no
+
+Review of the first schematic core
+----------------------------------
+
+The first schematic core was reviewed from its netlists and from calibration
+transients at tt and ff, and with cases the benches did not run (ff with the
+passives high, the cap-low crossings, stress during high-code trials). Each
+fix below has a run in this repository that shows it. Figures are from the
+runs named in the README's results table unless a case names its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 12
+     - The auto-zero PMOS had its well on amp1. With det high amp1 falls to
+       about 0.05 V, the junction on the held sense node is forward-biased,
+       and the effective threshold rises through the wait. At ff with the
+       passives high code 5 (net −5.3 µS) read stable and the calibration held
+       4 against an onset of 5. On the new bench case det was low at the
+       decision time at tt and ff.
+     - high
+     - The switch's well follows amp1 only during auto-zero and sits at vdd
+       for the hold. Tying it to vdd alone would have raised the ss threshold,
+       so it is switched instead.
+     - detector bench: a 36 mV burst, then a ring held at 18 mV must read high
+       and one held at 6 mV low at the decision time, at every corner and
+       over 8 mismatch samples (own rows detector_hold_high and
+       detector_hold_low); planted fault with the well back on amp1
+     - yes
+   * - 13
+     - The tank's corner shift used the bank's whole reach: code 0 at ss sat
+       0.44% above 915 MHz and code 15 at ff 0.31% above it, so the ff
+       frequency error was the reach, not the step. The drawn bank and
+       negative-gm cell then added about 100 fF and 46 fF a side, and the
+       extracted core sat at code 0 at ss, 4.1% low.
+     - high
+     - Bank step near 2% at cap-high with small node parasitics, fixed MIMs
+       trimmed from 14.26 to 13.36 µm on the extracted core, tank wire loads
+       inside the drawn blocks taken out of limqa_core.
+     - narrow prints bank_reach_high_pct and bank_reach_low_pct at every
+       corner, held at 0.1% or more by own rows; capbank_step on the drawn
+       bank
+     - yes
+   * - 14
+     - During trials at codes of 16 and above the slice tails reached 2.11 V
+       at ff, and an on bank switch, with its gate at vdd, reached 1.985 V
+       from tank ripple.
+     - high
+     - One cascode a slice with its gate on vdd above the enable switch and
+       the unit tails. Bank drivers on a rail at 0.95 vdd, off switch nodes at
+       vdd/2, input buffers on a foot at vdd/20.
+     - system bench stress_v at ff (own row system_stress); negm and bank
+       stress testbenches at ff and ss
+     - yes
+   * - 15
+     - The benches' reference current was ideal and flowed from t = 0 while
+       vdd ramped, so start-up was flattered.
+     - medium
+     - Every command bench, the WIDE decks and the start-up bench feed iref
+       from a PMOS mirror on the bench supply.
+     - startup bench (locked row detector_startup), system bench
+     - yes
+   * - 16
+     - The mismatch draw of the calibration transient was compared with the
+       AC runs' only by a printed figure, and the system bench compared
+       nothing.
+     - medium
+     - Every run prints the threshold shift of the negative-gm reference
+       diode, a slice tail, the widest bank switch and the comparator's input
+       device, found in the netlist the run simulates, and the narrow and
+       system benches stop with a message when two runs differ.
+     - narrow and system benches at every corner and sample
+     - yes
+   * - 17
+     - The detector's reference input ended in a diode, and the detector drew
+       378 µA at ff against its 300 µA budget.
+     - low
+     - ibias now biases the comparator's load stages, and the preamplifier
+       runs at 5/8 of its former current at the same density.
+     - detector bench prints idd_ua (own row detector_current, 300 µA)
+     - yes
+   * - 18
+     - make sim ran no .noise and printed nothing for minutes.
+     - medium
+     - The narrow bench prints the NARROW noise figure at the held code (no
+       row), make sim adds the WIDE AC and .noise decks, names each step as it
+       starts, and says where the results are.
+     - make sim
+     - yes
