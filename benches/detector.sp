@@ -5,15 +5,18 @@ vsupply vdd 0 {vdd}
 vidd vdd vdd_det 0
 iref vdd ibias 10u
 
-* The tank nets are driven directly, so env is the differential amplitude on the tank.
+* The tank nets are driven through 50 ohm a side, far below the detector's own load, so env is
+* the differential amplitude on the tank.
 * Trial A: det_en and az rise at 0.2 us, az falls at 0.4 us with a 60 ns burst of 36 mV,
 * then the ring holds 18 mV. Trial B: az again at 1.6 us, the same burst at 1.8 us, then
 * 6 mV. After a third auto-zero the envelope ramps at 19 mV/us from 3.3 us.
 venv env 0 pwl(0 0 0.4u 0 0.401u 36m 0.46u 36m 0.465u 18m 1.6u 18m 1.62u 0
 + 1.8u 0 1.801u 36m 1.86u 36m 1.865u 6m 3.0u 6m 3.02u 0
 + 3.3u 0 3.301u 2m 4.5u 24.8m)
-btank_p tank_p 0 v = {vdd} + 0.5*v(env)*sin(2*pi*915e6*time)
-btank_n tank_n 0 v = {vdd} - 0.5*v(env)*sin(2*pi*915e6*time)
+btank_p drive_p 0 v = {vdd} + 0.5*v(env)*sin(2*pi*915e6*time)
+btank_n drive_n 0 v = {vdd} - 0.5*v(env)*sin(2*pi*915e6*time)
+rtank_p drive_p tank_p 50
+rtank_n drive_n tank_n 50
 
 * calibration timing at 10 MHz
 ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})

@@ -23,7 +23,7 @@ xsegment6 tap5 level vss sky130_fd_pr__res_high_po W=0.35 L=53.5
 .subckt limqa_capbank tank_p tank_n cap3 cap2 cap1 cap0 vdd vss
 
 * fixed part
-* Trimmed in the core so the tank sits at 915 MHz near code 7 at tt in NARROW.
+* Trimmed on the extracted core, so that code 0 sits above and code 15 below 915 MHz at every corner.
 * Two MIMs in antiparallel keep the plate parasitics the same on both tank nets.
 xfixed_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=13.36 L=13.36
 xfixed_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 W=13.36 L=13.36

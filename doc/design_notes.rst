@@ -269,6 +269,99 @@ Device stress of 2.11 V at ff
    (``signoff sim signoff/limqa.toml system --corner ff``), on the second
    recorded attempt.
 
+Crossings
+---------
+
+The core and the calibration loop were run once at the crossings that the
+specification's ranges allow, with limqa_negm and limqa_capbank extracted and
+the rest schematic, by ``python3 -m limqa.sim --corner CROSSING --mode
+narrow`` (narrow bench with a calibration, then the WIDE AC and .noise). The
+detector bench ran at the same crossings with ``tools/blocksim CROSSING
+benches/detector.sp``, and the start-up bench with ``tools/blocksim``. No
+case missed a row, so none was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - cap code
+     - reach (%)
+     - onset / held
+     - gain (dB)
+     - Q
+     - fc error (%)
+     - WIDE BW (MHz)
+     - WIDE NF (dB)
+     - det threshold (mV)
+   * - ss, 1.98 V, −40 °C
+     - 1
+     - 0.87 high
+     - 5 / 2
+     - 26.3
+     - 48.4
+     - 0.06
+     - 37.8
+     - 3.43
+     - 11.35
+   * - ff, 1.62 V, 85 °C
+     - 14
+     - 0.62 low
+     - 6 / 4
+     - 29.1
+     - 95.1
+     - 0.02
+     - 39.1
+     - 5.77
+     - 13.04
+   * - ss, passives low
+     - 14
+     - 0.58 low
+     - 5 / 3
+     - 30.0
+     - 79.8
+     - 0.03
+     - 38.8
+     - 3.62
+     - 10.26
+   * - ff, passives high
+     - 1
+     - 1.12 high
+     - 5 / 3
+     - 25.8
+     - 61.4
+     - 0.16
+     - 37.9
+     - 5.54
+     - 13.88
+   * - tt, passives high
+     - 1
+     - 0.91 high
+     - 5 / 3
+     - 27.3
+     - 67.2
+     - 0.02
+     - 37.8
+     - 4.71
+     - 12.62
+   * - tt, passives low
+     - 14
+     - 0.57 low
+     - 5 / 3
+     - 27.2
+     - 63.3
+     - 0.11
+     - 38.7
+     - 4.70
+     - 11.14
+
+The reach column is the nearer end of the bank (code 0 above 915 MHz, or code
+15 below it). The detector's hold cases read high at 18 mV and low at 6 mV at
+every crossing, its current is 167 to 246 µA, and the start-up bench reaches
+90% of the loop current before the end of the ramp at each of them. At ss and
+1.98 V the calibration held one code lower than the onset less two (margin 3),
+because the detector calls a barely stable code oscillating, which costs Q on
+the safe side (48.4).
+
 Benches
 -------
 

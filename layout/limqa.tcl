@@ -157,6 +157,20 @@ proc negm_centroid_pairs {rows columns} {
     return [lsort -real -index 0 $pairs]
 }
 
+# slices placed on a grid, a pair of slices from the order for each pair of places
+proc negm_centroid_grid {rows columns order} {
+    set grid [dict create]
+    set k 0
+    foreach pair [negm_centroid_pairs $rows $columns] {
+        lassign $pair distance r c rm cm
+        lassign [lindex $order $k] first second
+        dict set grid $r,$c $first
+        dict set grid $rm,$cm $second
+        incr k
+    }
+    return $grid
+}
+
 proc limqa_negm_draw {outdir} {
     global negm_tracks negm_count negm_right
     set negm_tracks {}
@@ -174,15 +188,7 @@ proc limqa_negm_draw {outdir} {
     # Pair array: 2 rows of 16 units, each unit's two devices stacked in one column. Every
     # device row holds one side only (rows p n n p), so a row needs one tank track for its
     # drains and one for its gates, and both sides share one centroid.
-    set grid [dict create]
-    set k 0
-    foreach pair [negm_centroid_pairs 2 16] {
-        lassign $pair distance r c rm cm
-        lassign [lindex $order $k] first second
-        dict set grid $r,$c $first
-        dict set grid $rm,$cm $second
-        incr k
-    }
+    set grid [negm_centroid_grid 2 16 $order]
     set dummy {1 0.35 vss vss vss}
     set pair_rows {}
     foreach {unit_row side} {0 p 0 n 1 n 1 p} {
@@ -203,17 +209,8 @@ proc limqa_negm_draw {outdir} {
 
     # tails: two rows of 16 places around the array, the reference diode beside slice 0;
     # a tap at the middle keeps every device within the kit's 15 um of one
-    set tail_grid [dict create]
-    set order {{0 diode} {1 1} {2 2} {2 2} {3 3} {3 3} {3 3} {3 3}
-               {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4}}
-    set k 0
-    foreach pair [negm_centroid_pairs 2 16] {
-        lassign $pair distance r c rm cm
-        lassign [lindex $order $k] first second
-        dict set tail_grid $r,$c $first
-        dict set tail_grid $rm,$cm $second
-        incr k
-    }
+    set tail_grid [negm_centroid_grid 2 16 {{0 diode} {1 1} {2 2} {2 2} {3 3} {3 3} {3 3} {3 3}
+                                            {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4}}]
     set tail_dummy {4.48 1 vss vss vss}
     set tail_rows {}
     for {set r 0} {$r < 2} {incr r} {

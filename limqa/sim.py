@@ -34,8 +34,10 @@ def run_deck(setup, name):
     path = setup.rundir / f"{name}.sp"
     path.write_text(f"{lines[0]}\n{setup.header}{body}\n")
     figures = setup.run_file(path)
+    # f_low and f_high are left from the capacitor search's last code
     for figure, value in figures.items():
-        print(f"{name}.{figure} = {value:g}")
+        if figure not in ("f_low", "f_high"):
+            print(f"{name}.{figure} = {value:g}")
 
 
 def sweep(setup):

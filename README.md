@@ -21,53 +21,73 @@ runs at its own Q for acquisition.
 
 Every block is a hand-written SPICE subcircuit in `cells/`, on the PDK's
 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. `limqa_core` wires them and
-carries the estimated wire loads. The calibration logic is SystemVerilog in
-`rtl/` and runs inside the transistor benches through ngspice's d_cosim on
-Icarus. The core is schematic so far: nothing is drawn or extracted yet.
+carries the estimated loads of the wiring between them. The negative-gm cell
+and the capacitor bank are drawn in Magic Tcl (`layout/limqa.tcl`), and every
+bench simulates their capacitance extraction in place of their schematics. The
+gain stage, buffer, detector and bias are still schematic. The calibration
+logic is SystemVerilog in `rtl/` and runs inside the transistor benches
+through ngspice's d_cosim on Icarus.
 
 ## Results
 
-Every figure below is from the schematic core (nothing is extracted yet) with
-the calibration logic in the loop, from the CI run of
-`signoff run signoff/limqa.toml` in a fresh clone on 2026-12-22, at the corners
-tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, res and cap high) and ff (1.98 V,
-85 °C, res and cap low). The mismatch samples use the PDK's mismatch models
-with fixed seeds 1 to 8.
+Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
+each configuration in `signoff/`) in a fresh clone with an empty HOME on
+2026-12-23, at the corners tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, res and cap
+high) and ff (1.98 V, 85 °C, res and cap low), with the calibration logic in
+the loop. The view column says what was simulated: "extracted" means
+limqa_negm and limqa_capbank from their capacitance extraction with the gain
+stage, buffer, detector and bias as schematic, and "schematic" means the
+block alone from its schematic. The mismatch samples use the PDK's mismatch
+models with fixed seeds 1 to 8.
 
-| figure | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | ≥ 21 | 27.2 | 30.7 | 31.8 | met |
-| NARROW gain after calibration, core input to buffer output (dB) | ≥ 21 | 27.6 | 31.5 | 31.9 | met |
-| NARROW loaded Q after calibration | 40 to 150 | 67.4 | 98.3 | 118.0 | met |
-| NARROW loaded Q, 8 mismatch samples at tt | 40 to 150 | 62.7 to 68.6 | | | met |
-| code margin, AC-pole onset minus calibrated code | ≥ 2 | 2 | 2 | 2 | met |
-| kick decay to 1% (µs) | ≤ 1 | 0.108 | 0.156 | 0.185 | met |
-| centre-frequency error, best capacitor code (%) | ≤ 0.5 | 0.029 | 0.442 | 0.253 | met |
-| WIDE −3 dB bandwidth (MHz) | ≥ 30 | 38.0 | 37.6 | 38.6 | met |
-| WIDE noise figure, 100 Ω source at 290 K (dB) | ≤ 7 | 4.70 | 3.61 | 5.53 | met |
-| supply current, NARROW at the held code (mA) | ≤ 3.2 | 1.58 | | | met |
-| supply current, WIDE (mA) | ≤ 3.2 | 1.51 | | | met |
-| detector threshold on the tank (mV) | 6 to 18 | 10.2 | 9.8 | 11.9 | met |
-| detector threshold, 8 mismatch samples at tt (mV) | 6 to 18 | 9.0 to 12.1 | | | met |
-| largest device voltage during calibration (V) | ≤ 1.98 at ff | 1.81 | 1.63 | 2.11 | missed, pending |
-| negative-gm step near the onset (µS) | 43 to 80 | 56.9 | 65.0 | 53.7 | printed |
-| held code / onset code / capacitor code | | 3 / 5 / 7 | 3 / 5 / 0 | 4 / 6 / 15 | printed |
+| figure | view | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 25.4 | 28.2 | 31.0 | met |
+| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 27.1 | 30.2 | 31.2 | met |
+| NARROW loaded Q after calibration | extracted | 40 to 150 | 64.3 | 85.2 | 109.3 | met |
+| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 63.1 to 66.9 | | | met |
+| code margin, AC-pole onset minus calibrated code | extracted | ≥ 2 | 2 | 2 | 2 | met, and in every sample |
+| kick decay to 1% (µs) | extracted | ≤ 1 | 0.103 | 0.136 | 0.172 | met |
+| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.343 | 0.252 | 0.067 | met |
+| bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.90 | 0.73 | 11.51 | met |
+| bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.27 | 11.49 | 0.57 | met |
+| WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 38.2 | 37.9 | 38.9 | met |
+| WIDE noise figure, 100 Ω source at 290 K (dB) | extracted | ≤ 7 | 4.70 | 3.63 | 5.53 | met |
+| NARROW noise figure at the held code (dB) | extracted | | 4.79 | 3.72 | 5.67 | printed |
+| supply current, NARROW at the held code (mA) | extracted | ≤ 3.2 | 1.49 | | | met |
+| supply current, WIDE (mA) | extracted | ≤ 3.2 | 1.43 | | | met |
+| largest device voltage during calibration (V) | extracted | ≤ 1.98 at ff | | | 1.904 | met |
+| detector threshold on the tank (mV) | schematic | 6 to 18 | 11.8 | 11.8 | 12.4 | met |
+| detector threshold, 8 mismatch samples at tt (mV) | schematic | 6 to 18 | 10.9 to 13.8 | | | met |
+| det at the decision time, 18 mV ring after a 36 mV burst | schematic | high | high | high | high | met, and in every sample |
+| det at the decision time, 6 mV ring after a 36 mV burst | schematic | low | low | low | low | met, and in every sample |
+| detector current, det_en high (µA) | schematic | ≤ 300 | 204 | 152 | 261 | met |
+| detector loop at 90% after a 0.5 µs ramp (µs after its end) | schematic | ≤ 1 | 0 | 0 | 0 | met |
+| negative-gm step, each of codes 0 to 16 (µS) | limqa_negm extracted | 43 to 80 | 57.0 to 57.1 | 64.9 to 65.1 | 53.5 | met |
+| bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank extracted | 1.0 to 2.0 | 1.62 to 1.67 | 1.92 to 1.95 | 1.36 to 1.45 | met |
+| negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.4 | 63.9 | 53.5 | printed |
+| held code / onset code / capacitor code | extracted | | 3 / 5 / 7 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
 
-The model, the logic bench around the model, the stock-flow rows and the
-layout do not exist yet, so their rows are not measured.
+Both drawn blocks pass DRC (KLayout and Magic) and LVS in their own
+configurations: limqa_negm is 4683 µm² and limqa_capbank 12785 µm². The
+startup figure reads 0 because the detector's loop reaches 90% of its current
+before the supply ramp ends. The crossings of the specification's ranges were
+run once outside CI, and their figures are in the design notes.
 
-The rows that are not met yet, and the parts not built yet, are listed with
-their reasons in `signoff/pending`, which CI prints.
+The model, the logic bench around the model and the stock-flow rows do not
+exist yet, so their rows are not measured. The rows that are not met yet, and
+the parts not built yet, are listed with their reasons in `signoff/pending`,
+which CI prints.
 
 ## Blocks
 
 | block | cell | what it is |
 |---|---|---|
 | gain stage | limqa_gain | pseudo-differential common-source pair with NMOS cascodes, 330 µA a side at gm/ID near 18 |
-| negative-gm cell | limqa_negm | 31 cross-coupled units in binary slices of 1, 2, 4, 8 and 16, each slice on its own tail bit, 23 µA a unit |
-| capacitor bank | limqa_capbank | fixed MIM plus four binary bits of MIM, series NMOS switch, MIM, with the switch nodes biased through 300 kΩ |
+| negative-gm cell | limqa_negm | 31 cross-coupled units in binary slices of 1, 2, 4, 8 and 16, 23 µA a unit; each slice's tails sit under its enable switch and a cascode with its gate on vdd, which keeps the tails inside 1.98 V at full tank swing |
+| capacitor bank | limqa_capbank | fixed MIM plus four binary bits of MIM, series NMOS switch, MIM; the switch drivers run on a rail at 0.95 vdd, off switch nodes sit at vdd/2 through 300 kΩ |
 | buffer | limqa_buffer | NMOS source followers, 250 µA a side, into 0.25 pF a side |
-| detector | limqa_detector | AC-coupled RF preamplifier, rectifier and auto-zeroed comparator, threshold 12 mV on the tank |
+| detector | limqa_detector | AC-coupled RF preamplifier on a self-biased loop, AC-coupled rectifier and auto-zeroed comparator biased from ibias, threshold 12 mV on the tank; the auto-zero switch's well goes to vdd for the hold |
 | bias | limqa_bias | mirrors from the 10 µA reference into each block's own diode |
 | calibration | limqa_cal | 5-trial successive-approximation search at 10 MHz, held code two below the onset |
 
@@ -100,31 +120,46 @@ packages it needs:
     make check                                  # the tests, signoff on every configuration, the pending list
 
 `make sim` takes CORNER=tt, ss or ff, MODE=narrow or wide and CODE=auto or 0 to
-31; a bad value stops it before anything runs. `make sweep CORNER=ff` prints Q
-and the onset per tail code from the AC poles. `make test` runs the pytest
-cases and the Icarus testbench alone.
+31; a bad value stops it before anything runs. MODE=narrow runs the AC sweeps,
+the calibration transient, the AC, .noise and kick at the held code, then the
+WIDE AC and .noise; MODE=wide runs the last two. It names each step as it
+starts and says at the end where the decks and logs are. `make sweep
+CORNER=ff` prints Q and the onset per tail code from the AC poles. Both say
+which blocks are extracted. `make test` runs the pytest cases and the Icarus
+testbench alone.
+
+`make layout` draws limqa_negm and limqa_capbank into `build/layout/`, `make
+drc` and `make lvs` check them with `signoff`, and `make pex` writes their
+capacitance extraction to `build/extracted/`, where `make sim` and `make
+sweep` pick it up. `make layout_png` renders the two pictures in `doc/`.
+`tools/blocksim CORNER DECK` runs a block testbench, and CORNER may also be a
+crossing from `limqa/kit.py` (ss_1v98, ff_1v62, ss_plow, ff_phigh, tt_phigh,
+tt_plow).
 
 The project needs these tools on PATH, as this machine has them: ngspice 45
-with d_cosim, Icarus Verilog, Python 3 and `signoff`, the sign-off command
+with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 and `signoff`, the sign-off command
 that judges every bench against the locked limits. Only a last line reading
 SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed is on
 the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
-calibration logic, runs the tests and `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. On this machine (8 cores) the
-whole CI run takes about 19 minutes of wall time and 131 minutes of CPU time;
-the narrow bench with its calibration transient is about 10 minutes a run.
+calibration logic and the layout, runs the tests and `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`. On this machine
+(8 cores) the CI run above took 23.6 minutes of wall time and 157 minutes of
+CPU time. The narrow bench with its calibration transient is about 11 minutes
+a run on the extracted core, and the system bench about 12.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `cells/` | the blocks and limqa_core |
+| `layout/` | the Magic Tcl script that draws limqa_negm and limqa_capbank |
 | `rtl/` | limqa_cal and its d_cosim wrapper |
-| `benches/` | sign-off benches (system, narrow, wide, noise, detector) and their board parts in `benches/lib/` |
+| `benches/` | sign-off benches (system, narrow, wide, noise, detector, startup, and the drawn blocks' negm and capbank) and their board parts in `benches/lib/` |
 | `benches/blocks/` | block testbenches, run with `tools/blocksim CORNER DECK` |
-| `limqa/` | measurement code (pole fit, onset, Q, decay, centre frequency) and the bench runner |
+| `limqa/` | measurement code (pole fit, onset, Q, decay, centre frequency), netlist flattening and the bench runner |
 | `tests/` | pytest cases, the Icarus testbench in `tests/rtl/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (the core, and each drawn block), the locked limits and the pending list |
+| `doc/` | design review, design notes and the layout pictures (made by `tools/layout_png.py`) |
+| `tools/` | blocksim and the layout picture renderer |
