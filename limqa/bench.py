@@ -18,13 +18,16 @@ MAX_STEP = "27p"
 CORE = ("xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref "
         "tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az det limqa_core\n")
 
-BOARD = """\
+BOARD_PARTS = """\
 .include $ROOT/benches/lib/board.spice
 xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
-rsrc_p src_drive_p src_p 50
-rsrc_n src_drive_n src_n 50
 .include $ROOT/benches/lib/reference.spice
 xreference iref vdd 0 limqa_reference
+"""
+
+BOARD = BOARD_PARTS + """\
+rsrc_p src_drive_p src_p 50
+rsrc_n src_drive_n src_n 50
 """
 
 STATIC_PINS = ["tail4", "tail3", "tail2", "tail1", "tail0", "cap3", "cap2", "cap1", "cap0", "det_en", "az"]
@@ -238,11 +241,7 @@ def calibrate(setup, name, cap):
 
 # Noise
 
-NOISE_BOARD = """\
-.include $ROOT/benches/lib/board.spice
-xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
-.include $ROOT/benches/lib/reference.spice
-xreference iref vdd 0 limqa_reference
+NOISE_BOARD = BOARD_PARTS + """\
 vin source_drive src_n dc 0 ac 1
 rsource source_drive src_p 100 temp=16.85
 rreference_p src_p 0 1meg noisy=0
