@@ -266,8 +266,9 @@ Device stress of 2.11 V at ff
    of coupled ripple passed the limit. The slice cascodes and the bank's
    lower drive rail (both above) fixed it. With limqa_negm and limqa_capbank
    extracted the largest device voltage during calibration is 1.90 V at ff
-   (``signoff sim signoff/limqa.toml system --corner ff``), on the second
-   recorded attempt.
+   (``signoff sim signoff/limqa.toml system --corner ff``). That is the third
+   recorded attempt: the first core read 2.11 V, and the first cascode, with
+   the enable switch still under the tail, read 2.15 V.
 
 Crossings
 ---------
