@@ -145,7 +145,7 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run above took 23.6 minutes of wall time and 157 minutes of
+(8 cores) the CI run above took 24.4 minutes of wall time and 167 minutes of
 CPU time. The narrow bench with its calibration transient is about 11 minutes
 a run on the extracted core, and the system bench about 12.
 
