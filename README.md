@@ -145,8 +145,9 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run above took 24.4 minutes of wall time and 167 minutes of
-CPU time. The narrow bench with its calibration transient is about 11 minutes
+(8 cores) a CI run of this version takes about 25 minutes of wall time and 167
+to 176 minutes of CPU time (the last two runs on 2026-12-23, which gave the
+same figures). The narrow bench with its calibration transient is about 11 minutes
 a run on the extracted core, and the system bench about 12.
 
 ## Layout of the repository
