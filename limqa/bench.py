@@ -1,5 +1,7 @@
 """Bench pieces shared by the command benches: the core on its board, code sweeps and calibration."""
 
+import functools
+
 import numpy as np
 
 from limqa import measure, netlist
@@ -131,7 +133,13 @@ COSIM = '.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/buil
 # The shift (delvto) does not move with bias, so a transient and an AC run compare.
 def core_devices(setup):
     """Every transistor of the core as the bench simulates it, flattened under xcore."""
-    subckts = netlist.read_subckts(setup.cell_files + [ROOT / "cells" / "limqa_core.spice"])
+    return _flattened_core(tuple(setup.cell_files))
+
+
+# every run of a bench prints the probes, so the netlists are read once
+@functools.lru_cache(maxsize=None)
+def _flattened_core(cell_files):
+    subckts = netlist.read_subckts([*cell_files, ROOT / "cells" / "limqa_core.spice"])
     ports = subckts["limqa_core"][0]
     return netlist.transistors(subckts, "limqa_core", "xcore", [p if p != "vss" else "0" for p in ports])
 

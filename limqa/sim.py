@@ -17,7 +17,7 @@ def expand(text):
         name = match[1]
         if name.startswith("cells/") and name[6:] in LEAF_CELLS:
             return f".include {cell_file(name[6:])}"
-        if name.startswith("benches/lib/wide_core"):
+        if name.startswith("benches/lib/"):
             return expand((ROOT / f"{name}.spice").read_text())
         return match[0]
     return INCLUDE.sub(replace, text)
