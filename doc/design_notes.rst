@@ -377,3 +377,123 @@ Stray figure lines
    figures. The block benches interpolate their own crossings and run their
    transients inside ``.control``. The WIDE capacitor search still prints
    f_low and f_high for each code, and no row reads them.
+
+Model
+-----
+
+The model (``limqa/model``) takes its parameters from three block decks at each
+supply and temperature: the core in WIDE seen from a test current into the
+tank, with the gain stage, buffer and mixer load in fixtures of their own; the
+slices and the bank at 915 MHz; and a DC sweep of the slices for the
+large-signal conductance. It adds the coil, the gain stage's output, the
+slices, the bank, the buffer's input and a rest (detector and wiring, about
+27 fF and −2 µS) into the tank, and finds its poles from L C s² + (R C + G L) s
++ (1 + G R) = 0. The model bench (``signoff sim signoff/limqa.toml model``)
+gave a gain error of 0.08 / 0.10 / 0.16 dB at tt / ss / ff against the
+extracted core, and the same held code as the transistor sweep.
+
+Block deck took 20 s a code
+   The first deck held every fixture and stepped 32 tail codes. Its operating
+   point fell back to gmin and source stepping at each code, because the mixer
+   load node had only capacitors on it and the unused bias-block outputs
+   floated. Those nodes now have 1 GΩ and 100 kΩ to ground, and the core,
+   the code runs and the DC sweep are three decks.
+
+Code runs still 7 s
+   Each of the 32 code runs solved the extracted slices' operating point again.
+   The slices and the bank are now run with each bit on alone, none and all,
+   and a code's admittance is the sum over its bits. At code 31 the sum and
+   the run differ by 0.01 µS, so a grid point takes about 5 s.
+
+Frequency outside the block sweep
+   The first sweep ran from 860 to 970 MHz. At ss capacitor code 15 sits near
+   810 MHz and at ff code 0 near 1020 MHz, so the logic bench's fits failed.
+   The block sweep is now 700 to 1150 MHz.
+
+No noise spectrum after .noise
+   After a ``noise`` command ngspice's current plot is the integrated noise,
+   and onoise_spectrum lives in the plot before it. The decks select the
+   spectrum plot by number.
+
+Ring limit took 35 s a corner
+   The ring limit was a bisection over full pole solutions. It is now read
+   from the compression curve, where gnet + gmn (1 − c(A)) = 0, which agrees
+   within 0.1 mV.
+
+Compression point (stretch row, not met)
+   The model gives −48.9 / −54.9 / −55.6 dBm at tt / ss / ff against the
+   stretch limit of −45 dBm. At the held code the gain from the source EMF to
+   the tank is about 35 dB at tt, so −45 dBm leaves 215 mV differential on the
+   tank, where the slices at gm/ID of 10 have lost 15% of their conductance
+   (7% at the −48.9 dBm compression point). A Q of 60 to 110 spares only a
+   few percent of the slices' conductance. Meeting −45 dBm at ff would take
+   about 3.4 times the slices' linear range, or 10 dB less gain. The
+   architecture expected about −50 dBm, and no binding row is traded for it.
+   It is listed in ``signoff/pending``.
+
+Calibration bench around the model
+----------------------------------
+
+The logic bench (``benches/logic.py``, ``make cal``) fits the model on the
+schematic blocks at tt, ss and ff, at 1.62, 1.8 and 1.98 V and −40, 27 and
+85 °C, and turns each point into det traces for all 32 codes from the tank
+envelope A0 exp(−gnet t / 2C) and a comparator with a threshold and a delay.
+Each point gets a nominal case, two extremes of burst and threshold and eight
+seeded mismatch draws. The error paths, mode changes and start pulses in each
+trial run on the tt point. The expected codes come from the Python search on
+the same traces, never from the RTL.
+
+Decision-time slips show only near the onset
+   With the decision cycle off by one, a clearly stable or clearly growing
+   code gives the same answer. Only a barely stable code whose ring crosses
+   the threshold between the eighth and tenth cycle shows it, so the extreme
+   and mismatch cases carry those. A decision one cycle early or late gave
+   5 or 6 misses in a scratch copy of the RTL, the back-off of one 624.
+
+A stable code's ring limit read as an error
+   The case builder required a positive ring limit on every code, and the
+   model gives zero for a decaying code. Zero is now accepted.
+
+Stock flow
+----------
+
+``benches/flow.py`` runs limqa_cal through the PDK's stock OpenROAD flow
+(sky130hd, ``flow/``) with CORNERS = slow fast, a 10 MHz clock and a 5%
+derate, then times 6_final.odb with one corner loaded at a time.
+
+Synthesis sized for a 100 ps clock
+   The flow takes the synthesis clock period from the SDC's -period as
+   picoseconds, and ours is in ns. ABC_CLOCK_PERIOD_IN_PS is set to 100000.
+
+Port budgets against the ideal clock
+   Budgets must follow the built tree, so timing repair moved out of the
+   clock-tree step. POST_CTS_TCL reads the SDC again after setting
+   clock_tree_built, and reads its path from LIMQA_SDC because the step
+   clears SDC_FILE.
+
+Four-thread DRC deck
+   The stock KLayout deck sets four threads. The script runs a one-thread copy
+   from ``build/flow/`` through KLAYOUT_DRC_FILE, and fails if the deck stops
+   setting its threads in exactly one place.
+
+Loads set after the SPEF
+   In the one-corner timing session the SDC's loads come after the SPEF, so
+   the SPEF is read again. In this OpenROAD ``check_setup`` returns 1 when
+   clean, and the timing script relies on that.
+
+Recalibration interval
+----------------------
+
+The model's ``drift.interval`` calibrates at every degree from −40 to 85 °C
+and walks each way until the held code's Q leaves 40 to 150 or the code
+above it starts to grow (code margin below two). With the coil as the
+specification gives it (no temperature coefficient), the Q window holds for
+at least 26 K at tt, 23 K at ss and 29 K at ff from any calibration
+temperature. A copper coil's resistance rises 0.39 %/K, which lowers Q when
+hot on top of the slices' own drift, and brings the worst case to 8 K, 6 K
+and 9 K. The code margin can fall to one after 1 K, when a calibration sits
+just above a temperature at which the onset moves down a code, and the tank
+then stays stable with its Q still in the window. ``make recal`` ran the end
+cases on the extracted core at tt (``doc/recalibration_run.txt``). Calibrated
+at 85 °C (held 4) the tank grows at −40 °C, and calibrated at −40 °C (held 3)
+it has Q 54.7 at 85 °C, where the model gives 54.2.

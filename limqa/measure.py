@@ -199,3 +199,22 @@ def decay_time(time, signal, fraction=0.01):
     level = fraction * start
     t_cross = np.interp(level, [v_peak[last + 1], v_peak[last]], [t_peak[last + 1], t_peak[last]])
     return t_cross - t_peak[0]
+
+
+# Model against transistors
+
+def agreement(model_value, transistor_value):
+    """Size of the difference between a model figure and the transistors' one, either sign."""
+    for name, value in (("model", model_value), ("transistor", transistor_value)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} figure missing or not finite")
+    return abs(model_value - transistor_value)
+
+
+def cal_code_error(model_held, transistor_onset, back_off=2):
+    """Codes between the model's held code and the transistor sweep's onset less the back-off."""
+    if transistor_onset is None:
+        raise MeasureError("the transistor sweep found no onset")
+    if model_held is None or model_held < 0 or transistor_onset < 0:
+        raise MeasureError("codes must be non-negative")
+    return abs(model_held - max(transistor_onset - back_off, 0))

@@ -1,5 +1,6 @@
 """Running ngspice for the command benches, under signoff or on its own."""
 
+import copy
 import os
 import re
 import subprocess
@@ -36,14 +37,16 @@ def cell_file(cell):
 class Setup:
     """Where the header and the cells come from: signoff's environment, or a corner by name."""
 
-    def __init__(self, corner=None, rundir=None):
-        self.signoff = "SIGNOFF_HEADER" in os.environ
+    def __init__(self, corner=None, rundir=None, view=None):
+        # view="schematic" names its own corner, also under signoff (a bench with no corners)
+        self.signoff = "SIGNOFF_HEADER" in os.environ and view != "schematic"
         if self.signoff:
             self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.rundir = Path(os.environ["SIGNOFF_DIR"])
-            self.header = f".include {os.environ['SIGNOFF_HEADER']}\n"
+            # read in, not included, so header_at can move its supply and temperature
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text().rstrip("\n") + "\n"
             self.cell_files = [Path(os.environ["SIGNOFF_NETLIST"])]
             self.view = "netlist from signoff"
         else:
@@ -51,7 +54,11 @@ class Setup:
             _, self.vdd, self.temp, _ = kit.corner(self.corner)
             self.rundir = Path(rundir or ROOT / "build" / "sim" / self.corner)
             self.header = kit.header(self.corner)
-            self.cell_files = [cell_file(cell) for cell in LEAF_CELLS]
+            # a bench with no corners asks for the schematic, so a stale extraction never reaches it
+            if view == "schematic":
+                self.cell_files = [ROOT / "cells" / f"{cell}.spice" for cell in LEAF_CELLS]
+            else:
+                self.cell_files = [cell_file(cell) for cell in LEAF_CELLS]
             drawn = [path.stem for path in self.cell_files if path.parent == EXTRACTED]
             self.view = (f"{' and '.join(drawn)} extracted, the rest schematic" if drawn
                          else "schematic core")
@@ -61,16 +68,38 @@ class Setup:
         self.rundir.mkdir(parents=True, exist_ok=True)
         (self.rundir / ".spiceinit").write_text(SPICEINIT)
 
-    def deck(self, title, body):
+    def header_at(self, vdd, temp):
+        """The corner's header at another supply and temperature, process and passives kept."""
+        lines = self.header.splitlines()
+        temps = [k for k, line in enumerate(lines) if re.fullmatch(r"\.temp\s+\S+", line.strip())]
+        supplies = [k for k, line in enumerate(lines) if re.fullmatch(r"\.param\s+vdd\s*=\s*\S+", line.strip())]
+        if len(temps) != 1 or len(supplies) != 1:
+            raise SimError("the header must hold exactly one .temp line and one vdd parameter")
+        lines[temps[0]] = f".temp {temp:g}"
+        lines[supplies[0]] = f".param vdd={vdd:g}"
+        return "\n".join(lines) + "\n"
+
+    def moved(self, vdd, temp, rundir):
+        """The same corner and cells at another supply and temperature, in a run folder of its own."""
+        other = copy.copy(self)
+        other.header = self.header_at(vdd, temp)
+        other.vdd, other.temp = vdd, temp
+        other.rundir = Path(rundir)
+        other.draw, other.draw_runs = None, 0
+        other.rundir.mkdir(parents=True, exist_ok=True)
+        (other.rundir / ".spiceinit").write_text(SPICEINIT)
+        return other
+
+    def deck(self, title, body, header=None):
         """A whole deck: title, kit, cells, core and the bench's own lines."""
         body = body.replace("$ROOT", str(ROOT))
-        return (f"* {title}\n{self.header}{self.cells}"
+        return (f"* {title}\n{header or self.header}{self.cells}"
                 f".include {ROOT}/cells/limqa_core.spice\n{body}\n.end\n")
 
-    def run(self, name, title, body):
+    def run(self, name, title, body, header=None):
         """Run one deck; return the figures it printed. Raises SimError on any failure."""
         path = self.rundir / f"{name}.sp"
-        path.write_text(self.deck(title, body))
+        path.write_text(self.deck(title, body, header))
         return self.run_file(path)
 
     def run_file(self, path):

@@ -181,3 +181,28 @@ def test_decay_rejects_garbled():
     v[100] = np.inf
     with pytest.raises(MeasureError):
         measure.decay_time(t, v)
+
+
+# model against transistors
+
+@pytest.mark.parametrize("model, transistor", [(27.0, 25.5), (25.5, 27.0)])
+def test_agreement_is_a_size_either_way(model, transistor):
+    assert measure.agreement(model, transistor) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf")])
+def test_agreement_refuses_a_missing_figure(bad):
+    with pytest.raises(MeasureError):
+        measure.agreement(bad, 27.0)
+    with pytest.raises(MeasureError):
+        measure.agreement(27.0, bad)
+
+
+@pytest.mark.parametrize("held, onset, error", [(3, 5, 0), (4, 5, 1), (2, 5, 1), (0, 1, 0), (5, 4, 3)])
+def test_cal_code_error(held, onset, error):
+    assert measure.cal_code_error(held, onset) == error
+
+
+def test_cal_code_error_needs_an_onset():
+    with pytest.raises(MeasureError):
+        measure.cal_code_error(3, None)

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Self-checking calibration testbench in Icarus, and the d_cosim object for the benches
+# Calibration testbench in Icarus with a behavioural detector, and the d_cosim object for the benches
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
@@ -18,7 +18,5 @@ if [[ -z $failures || -z $unknowns ]]; then
   echo "run.sh: testbench gave no summary" >&2
   exit 1
 fi
-# The logic bench of sign-off takes only the reset figure from here, because its failures
-# figure belongs to the bench around the model.
-[[ ${1:-} == --reset-only ]] || echo "failures = $failures"
+echo "failures = $failures"
 echo "reset_unknowns = $unknowns"

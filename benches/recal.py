@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Recalibration on the transistors: calibrate from the AC poles at one end of the temperature range, look at the other."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from limqa import bench, measure
+from limqa.model import Model, drift
+from limqa.spice import ROOT, Setup, SimError
+
+FINE_POINTS = 2601
+
+
+def held_q(setup, held, cap, centre):
+    sweep = (centre * 0.96, centre * 1.04, FINE_POINTS)
+    freq, response = bench.ac_responses(setup, "held_ac", [(held, cap)], sweep)[(held, cap)]
+    return measure.q_from_3db(freq, np.abs(response))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    base = Setup(args.corner, ROOT / "build" / "recal" / args.corner)
+    low, high = drift.TEMPERATURES[0], drift.TEMPERATURES[-1]
+    print(f"Recalibration across the temperature range at {args.corner}, {base.vdd:g} V ({base.view}).")
+    print("Transistors: capacitor and held code from the AC poles at the calibration temperature,")
+    print("then the AC-pole onset and the -3 dB Q of that held code at the other end.")
+    print("Model: the same steps on the model fitted at both temperatures.\n")
+
+    model = Model.fit(setup=base, temperatures=(low, high))
+    print(f"{'calibrated at':>13} {'measured at':>11} {'view':>11} {'cap':>4} {'held':>4} "
+          f"{'onset there':>11} {'margin':>6} {'Q there':>8}")
+    for cal_temp, other in ((high, low), (low, high)):
+        cal_setup = base.moved(base.vdd, cal_temp, base.rundir / f"cal_{cal_temp:+.0f}C")
+        cap, _ = bench.choose_cap(cal_setup, "start")
+        onset, held = bench.held_prediction(bench.tail_sweep(cal_setup, "sweep", cap))
+        far = base.moved(base.vdd, other, base.rundir / f"at_{other:+.0f}C_from_{cal_temp:+.0f}C")
+        resonances = bench.tail_sweep(far, "sweep", cap)
+        onset_far = measure.onset_code(resonances)
+        if resonances[held].growing:
+            q_far = "grows"
+        else:
+            q_far = f"{held_q(far, held, cap, resonances[held].f0):8.1f}"
+        margin = "none" if onset_far is None else onset_far - held
+        print(f"{cal_temp:13.0f} {other:11.0f} {'transistors':>11} {cap:4d} {held:4d} "
+              f"{str(onset_far):>11} {str(margin):>6} {q_far:>8}")
+
+        result = drift.end_to_end(model)[(cal_temp, other)]
+        q_model = "grows" if result["q"] < 0 else f"{result['q']:8.1f}"
+        far_onset = None if result["margin"] is None else result["margin"] + result["held"]
+        print(f"{cal_temp:13.0f} {other:11.0f} {'model':>11} {result['cap']:4d} {result['held']:4d} "
+              f"{str(far_onset):>11} {str(result['margin']):>6} {q_model:>8}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, measure.MeasureError, ValueError) as failure:
+        sys.exit(f"recal: {failure}")

@@ -1,0 +1,236 @@
+import math
+
+import pytest
+
+from limqa import calmodel
+from limqa.calmodel import Detector, Tank, Trial
+
+C = 1.12e-12
+LSB = 57e-6
+
+
+class Point:
+    """A model point with binary slices, a flat capacitance and a 1 V ring limit."""
+
+    def __init__(self, g0=260e-6, lsb=LSB, cap_code=7):
+        self.slice_gmn = [lsb * 2 ** bit for bit in range(5)]
+        self._g0 = g0
+        self.cap_code = cap_code
+
+    def gmn(self, tail):
+        return sum(self.slice_gmn[bit] for bit in range(5) if tail >> bit & 1)
+
+    def gnet(self, tail, cap):
+        return self._g0 - self.gmn(tail)
+
+    def capacitance(self, tail, cap):
+        return C
+
+    def ring_limit(self, tail, cap):
+        return 1.0
+
+    def onset(self, cap):
+        return next((tail for tail in range(32) if self.gnet(tail, cap) < 0), None)
+
+    def best_cap(self):
+        return self.cap_code
+
+
+def tank(g0):
+    return Tank.from_point(Point(g0=g0), 7)
+
+
+# envelope
+
+def test_envelope_decays_at_g_over_2c():
+    assert calmodel.envelope(40e-3, 10e-6, C, 1.0, 800e-9) == pytest.approx(1.124626e-3, rel=1e-5)
+
+
+def test_envelope_grows_when_gnet_negative():
+    assert calmodel.envelope(40e-3, -2e-6, C, 1.0, 800e-9) == pytest.approx(81.70908e-3, rel=1e-5)
+
+
+def test_envelope_stops_at_ring_limit():
+    assert calmodel.envelope(40e-3, -100e-6, C, 0.8, 800e-9) == pytest.approx(0.8)
+
+
+def test_envelope_at_burst_end():
+    assert calmodel.envelope(33e-3, 50e-6, C, 1.0, 0.0) == pytest.approx(33e-3)
+
+
+def test_burst_amplitude_at_detune_edge():
+    assert calmodel.burst_amplitude(0.0) == pytest.approx(40e-3)
+    assert calmodel.burst_amplitude(0.007) == pytest.approx(28e-3)
+    assert calmodel.burst_amplitude(-0.007) == pytest.approx(28e-3)
+
+
+# detector at the decision time
+
+def test_barely_stable_code_rings_above_threshold():
+    # 3 uS left: 13.7 mV at 800 ns; read one cycle late it would be 11.98 mV
+    assert calmodel.oscillates(tank(4 * LSB + 3e-6), 40e-3, Detector(), 4)
+
+
+def test_stable_code_falls_below_threshold():
+    # 4 uS left: 9.59 mV at 800 ns
+    assert not calmodel.oscillates(tank(4 * LSB + 4e-6), 40e-3, Detector(), 4)
+
+
+def test_trace_of_a_decaying_code():
+    trace = calmodel.det_trace(tank(260e-6), 40e-3, Detector(), 0)
+    assert trace == [0, 1] + [0] * 14
+
+
+def test_trace_of_a_growing_code():
+    trace = calmodel.det_trace(tank(260e-6), 28e-3, Detector(18e-3), 5)
+    assert trace == [0] + [1] * 15
+
+
+def test_threshold_decides():
+    stable = tank(4 * LSB + 3e-6)
+    assert calmodel.oscillates(stable, 40e-3, Detector(13.6e-3), 4)
+    assert not calmodel.oscillates(stable, 40e-3, Detector(13.8e-3), 4)
+
+
+# onsets and the search
+
+def test_pole_and_detector_onsets():
+    ringing = Trial(tank(4 * LSB + 3e-6), 40e-3, Detector())
+    assert ringing.tank.pole_onset() == 5
+    assert ringing.onset() == 4
+    quiet = Trial(tank(4 * LSB + 20e-6), 40e-3, Detector())
+    assert quiet.tank.pole_onset() == 5
+    assert quiet.onset() == 5
+
+
+def test_reference_search():
+    assert calmodel.reference_search(lambda code: code >= 5) == ([16, 8, 4, 6, 5], 4)
+    assert calmodel.reference_search(lambda code: False) == ([16, 24, 28, 30, 31], 31)
+    assert calmodel.reference_search(lambda code: True) == ([16, 8, 4, 2, 1], 0)
+
+
+@pytest.mark.parametrize("onset", range(1, 32))
+def test_search_ends_one_below_onset(onset):
+    _, result = calmodel.reference_search(lambda code: code >= onset)
+    assert result == onset - 1
+
+
+@pytest.mark.parametrize("onset, held", [(31, (29, False)), (5, (3, False)), (3, (1, False)),
+                                         (2, (0, True)), (1, (0, True)), (0, (0, True)), (None, (0, True))])
+def test_held_from_onset(onset, held):
+    assert calmodel.held_from_onset(onset) == held
+
+
+def test_stuck_detector():
+    assert Trial(tank(260e-6), 40e-3, Detector(), force=2).onset() == 0
+    assert Trial(tank(260e-6), 40e-3, Detector(), force=1).onset() is None
+
+
+def test_slice_mismatch_moves_only_its_codes():
+    point = Point()
+    scaled = Tank.from_point(point, 7, [1.0, 1.0, 1.1, 1.0, 1.0])
+    assert scaled.gnet[3] == pytest.approx(point.gnet(3, 7))
+    assert scaled.gnet[4] == pytest.approx(point.gnet(4, 7) - 0.1 * 4 * LSB)
+    assert scaled.gnet[7] == pytest.approx(point.gnet(7, 7) - 0.1 * 4 * LSB)
+
+
+def test_with_g0_keeps_slices():
+    moved = tank(260e-6).with_g0(100e-6)
+    assert moved.gnet[0] == pytest.approx(100e-6)
+    assert moved.gmn(5) == pytest.approx(5 * LSB)
+
+
+# cases
+
+def points():
+    return {(corner, vdd, temp): Point(g0=g0)
+            for corner, g0 in (("tt", 260e-6), ("ss", 240e-6), ("ff", 300e-6))
+            for vdd in (1.62, 1.8, 1.98) for temp in (-40, 27, 85)}
+
+
+def test_cases_repeat_with_their_seed():
+    first = calmodel.build_cases(points(), 3)
+    again = calmodel.build_cases(points(), 3)
+    assert [case.name for case in first] == [case.name for case in again]
+    assert [case.trial.a0 for case in first] == [case.trial.a0 for case in again]
+    assert len({case.name for case in first}) == len(first)
+
+
+def test_error_cases_expect_error():
+    cases = {case.name: case for case in calmodel.build_cases(points(), 3)}
+    for name in ("onset_1", "onset_2", "no_onset", "det_stuck_low", "det_stuck_high"):
+        assert cases[name].expected()["error"], name
+    assert cases["onset_3"].expected()["code"] == 1
+    assert cases["onset_31"].expected()["code"] == 29
+
+
+def test_start_case_expects_interrupted_trials():
+    cases = {case.name: case for case in calmodel.build_cases(points(), 3)}
+    assert cases["start_trial2"].expected()["first"] == [16, 24, 28]
+    assert cases["start_after_done"].expected()["first"] == [16, 24, 28, 30, 31]
+
+
+def test_nominal_case_keeps_the_point_onset():
+    cases = {case.name: case for case in calmodel.build_cases(points(), 3)}
+    case = cases["tt_1.80V_+27C_nominal"]
+    assert case.point_onset == 5
+    assert case.trial.tank.pole_onset() == 5
+
+
+# garbled or missing input
+
+@pytest.mark.parametrize("arguments", [
+    (None, 10e-6, C, 1.0, 800e-9),
+    (40e-3, float("nan"), C, 1.0, 800e-9),
+    (-40e-3, 10e-6, C, 1.0, 800e-9),
+    (40e-3, 10e-6, 0.0, 1.0, 800e-9),
+    (40e-3, 10e-6, C, 1.0, -1e-9),
+    (40e-3, "fast", C, 1.0, 800e-9),
+])
+def test_envelope_refuses(arguments):
+    with pytest.raises(ValueError):
+        calmodel.envelope(*arguments)
+
+
+def test_point_with_missing_slice():
+    point = Point()
+    point.slice_gmn = point.slice_gmn[:4]
+    with pytest.raises(ValueError):
+        Tank.from_point(point, 7)
+
+
+def test_point_without_slices():
+    point = Point()
+    del point.slice_gmn
+    with pytest.raises(AttributeError):
+        Tank.from_point(point, 7)
+
+
+def test_point_with_nan_gnet():
+    point = Point()
+    point.gnet = lambda tail, cap: math.nan
+    with pytest.raises(ValueError):
+        Tank.from_point(point, 7)
+
+
+def test_short_tank_refused():
+    good = tank(260e-6)
+    with pytest.raises(ValueError):
+        Tank(good.gnet[:31], good.capacitance, good.ring_limit, good.slice_gmn)
+
+
+@pytest.mark.parametrize("a0", [5e-3, 0.2, float("inf")])
+def test_burst_outside_range_refused(a0):
+    with pytest.raises(ValueError):
+        Trial(tank(260e-6), a0, Detector())
+
+
+@pytest.mark.parametrize("threshold", [-12e-3, 0.0, None])
+def test_bad_threshold_refused(threshold):
+    with pytest.raises(ValueError):
+        Detector(threshold)
+
+
+def test_no_points_refused():
+    with pytest.raises(ValueError):
+        calmodel.build_cases({}, 3)
