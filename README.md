@@ -26,7 +26,11 @@ and the capacitor bank are drawn in Magic Tcl (`layout/limqa.tcl`), and every
 bench simulates their capacitance extraction in place of their schematics. The
 gain stage, buffer, detector and bias are still schematic. The calibration
 logic is SystemVerilog in `rtl/` and runs inside the transistor benches
-through ngspice's d_cosim on Icarus.
+through ngspice's d_cosim on Icarus, and through the PDK's stock OpenROAD flow
+on sky130hd. A Python model (`limqa/model`, on numpy, scipy and scikit-rf)
+takes its parameters from block simulations at each corner and gives gain, Q,
+centre frequency, noise and compression against codes, supply and
+temperature. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
@@ -128,6 +132,16 @@ CORNER=ff` prints Q and the onset per tail code from the AC poles. Both say
 which blocks are extracted. `make test` runs the pytest cases and the Icarus
 testbench alone.
 
+The model and the logic have targets of their own:
+
+| command | what it does |
+|---|---|
+| `make model CORNER=tt` | fits the model from block simulations at that corner over the supply and temperature grid, prints it, and writes a Touchstone file of the core at the held code into `build/model/` |
+| `make cal` | runs limqa_cal in Icarus against the model's tank and detector at every corner, supply and temperature (the logic bench) |
+| `make recal CORNER=tt` | calibrates at one end of the temperature range and measures at the other, on the transistors and the model; the tt record is `doc/recalibration_run.txt` |
+| `make flow` | runs limqa_cal through the stock OpenROAD flow and prints route violations and the slow and fast slacks |
+| `make datasheet` | builds `doc/datasheet.md` and its curves from the last signoff run and the model |
+
 `make layout` draws limqa_negm and limqa_capbank into `build/layout/`, `make
 drc` and `make lvs` check them with `signoff`, and `make pex` writes their
 capacitance extraction to `build/extracted/`, where `make sim` and `make
@@ -137,7 +151,8 @@ crossing from `limqa/kit.py` (ss_1v98, ff_1v62, ss_plow, ff_phigh, tt_phigh,
 tt_plow).
 
 The project needs these tools on PATH, as this machine has them: ngspice 45
-with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 and `signoff`, the sign-off command
+with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with
+the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and `signoff`, the sign-off command
 that judges every bench against the locked limits. Only a last line reading
 SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed is on
 the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
@@ -157,10 +172,12 @@ a run on the extracted core, and the system bench about 12.
 | `cells/` | the blocks and limqa_core |
 | `layout/` | the Magic Tcl script that draws limqa_negm and limqa_capbank |
 | `rtl/` | limqa_cal and its d_cosim wrapper |
-| `benches/` | sign-off benches (system, narrow, wide, noise, detector, startup, and the drawn blocks' negm and capbank) and their board parts in `benches/lib/` |
+| `flow/` | the stock OpenROAD flow's configuration, SDC and timing script for limqa_cal |
+| `benches/` | sign-off benches (system, narrow, wide, noise, detector, startup, model, logic, flow, and the drawn blocks' negm and capbank), the recalibration run, and their board parts in `benches/lib/` |
 | `benches/blocks/` | block testbenches, run with `tools/blocksim CORNER DECK` |
-| `limqa/` | measurement code (pole fit, onset, Q, decay, centre frequency), netlist flattening and the bench runner |
-| `tests/` | pytest cases, the Icarus testbench in `tests/rtl/`, planted faults in `tests/faults/` |
+| `limqa/` | measurement code (pole fit, onset, Q, decay, centre frequency), netlist flattening, the bench runner, and the tank and detector model of the calibration trials |
+| `limqa/model/` | the model: block simulations, tank and signal path, scikit-rf networks, recalibration interval |
+| `tests/` | pytest cases, the Icarus testbenches in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the core, and each drawn block), the locked limits and the pending list |
-| `doc/` | design review, design notes and the layout pictures (made by `tools/layout_png.py`) |
-| `tools/` | blocksim and the layout picture renderer |
+| `doc/` | datasheet and its curves (made by `tools/datasheet.py`), design review, design notes, the recalibration record and the layout pictures (made by `tools/layout_png.py`) |
+| `tools/` | blocksim, the layout picture renderer and the datasheet generator |
