@@ -20,6 +20,12 @@ vsrc_n src_drive_n 0 0
 itank tank_n tank_p dc 0 ac 1
 """
 
+
+def idle_loads(*fixtures):
+    """Loads on the bias outputs that a fixture leaves unused, so the operating point converges."""
+    return "".join(f"r{name}_idle{k} idle_{name}{k} 0 100k\n" for name in fixtures for k in (1, 2, 3))
+
+
 # Each fixture has its own bias block and reference, as in the core, so no AC
 # couples from one fixture to another through a shared mirror gate.
 SWEEP_FIXTURES = """\
@@ -83,24 +89,7 @@ cmix_wire_n mix_n 0 20f
 rmix_p mix_p 0 1g
 rmix_n mix_n 0 1g
 imix mix_n mix_p dc 0 ac 1
-
-* bias outputs no fixture uses, loaded so the operating point converges
-rgm_idle1 idle_gm1 0 100k
-rgm_idle2 idle_gm2 0 100k
-rgm_idle3 idle_gm3 0 100k
-rgo_idle1 idle_go1 0 100k
-rgo_idle2 idle_go2 0 100k
-rgo_idle3 idle_go3 0 100k
-rgn_idle1 idle_gn1 0 100k
-rgn_idle2 idle_gn2 0 100k
-rgn_idle3 idle_gn3 0 100k
-rbf_idle1 idle_bf1 0 100k
-rbf_idle2 idle_bf2 0 100k
-rbf_idle3 idle_bf3 0 100k
-rbo_idle1 idle_bo1 0 100k
-rbo_idle2 idle_bo2 0 100k
-rbo_idle3 idle_bo3 0 100k
-"""
+""" + idle_loads("gm", "go", "gn", "bf", "bo")
 
 CODE_FIXTURES = """\
 .include $ROOT/benches/lib/reference.spice
@@ -117,12 +106,7 @@ lbk_p vdd bk_p 1
 lbk_n vdd bk_n 1
 ibk bk_n bk_p dc 0 ac 1
 xbk bk_p bk_n bk_cap3 bk_cap2 bk_cap1 bk_cap0 vdd 0 limqa_capbank
-
-* bias outputs no fixture uses, loaded so the operating point converges
-rng_idle1 idle_ng1 0 100k
-rng_idle2 idle_ng2 0 100k
-rng_idle3 idle_ng3 0 100k
-"""
+""" + idle_loads("ng")
 
 LARGE_FIXTURE = """\
 .include $ROOT/benches/lib/reference.spice
@@ -135,12 +119,7 @@ els_n ls_force_n vdd ls_diff 0 -0.5
 vls_p ls_force_p ls_p 0
 vls_n ls_force_n ls_n 0
 xls ls_p ls_n vdd vdd vdd vdd vdd ib_ls vdd 0 limqa_negm
-
-* bias outputs no fixture uses, loaded so the operating point converges
-rls_idle1 idle_ls1 0 100k
-rls_idle2 idle_ls2 0 100k
-rls_idle3 idle_ls3 0 100k
-"""
+""" + idle_loads("ls")
 
 SWEEP_VECTORS = {
     "y_core": "1/(v(tank_p)-v(tank_n))",
