@@ -497,3 +497,16 @@ then stays stable with its Q still in the window. ``make recal`` ran the end
 cases on the extracted core at tt (``doc/recalibration_run.txt``). Calibrated
 at 85 °C (held 4) the tank grows at −40 °C, and calibrated at −40 °C (held 3)
 it has Q 54.7 at 85 °C, where the model gives 54.2.
+
+Datasheet
+---------
+
+``tools/datasheet.py`` (``make datasheet``) builds ``doc/datasheet.md`` from
+the last signoff run's values and bench outputs, and fits the model at tt,
+ss and ff for the recalibration interval, the noise curve and the
+calibration envelope.
+
+WIDE noise marker at 859 MHz
+   The noise bench prints its −3 dB points for every capacitor code before it
+   chooses one, and the generator first took the last pair. It now takes the
+   pair at the chosen capacitor code, which puts the marker at 913 MHz.

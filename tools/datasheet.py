@@ -46,7 +46,7 @@ BENCH_VIEWS = {
     "negm": "limqa_negm extracted", "capbank": "limqa_capbank extracted",
     "logic": "RTL", "flow": "stock flow", "model": "model",
 }
-ROW_VIEWS = {"model_gain": "model vs extracted"}
+ROW_VIEWS = {"model_gain": "model vs extracted", "model_cal_code": "model vs extracted"}
 
 PORTS = [
     ("vdd, vss", "supply", "1.62 to 1.98 V"),
