@@ -13,5 +13,7 @@ noise v(out_p,out_n) vin lin 1 $f_centre $f_centre 1
 let source_noise = onoise_rsource
 let nf_db = 20*log10(onoise_spectrum/source_noise)
 echo nf_db = $&nf_db
+let f_noise_mhz = $f_centre/1e6
+echo f_noise_mhz = $&f_noise_mhz
 .endc
 .end

@@ -388,9 +388,9 @@ slices and the bank at 915 MHz; and a DC sweep of the slices for the
 large-signal conductance. It adds the coil, the gain stage's output, the
 slices, the bank, the buffer's input and a rest (detector and wiring, about
 27 fF and −2 µS) into the tank, and finds its poles from L C s² + (R C + G L) s
-+ (1 + G R) = 0. The model bench (``signoff sim signoff/limqa.toml model``)
-gave a gain error of 0.08 / 0.10 / 0.16 dB at tt / ss / ff against the
-extracted core, and the same held code as the transistor sweep.
++ (1 + G R) = 0. In the CI run on 93b0764 the model bench gave a gain error
+of 0.085 / 0.105 / 0.178 dB at tt / ss / ff against the extracted core, and
+the same held code as the transistor sweep.
 
 Block deck took 20 s a code
    The first deck held every fixture and stepped 32 tail codes. Its operating
@@ -421,11 +421,11 @@ Ring limit took 35 s a corner
    within 0.1 mV.
 
 Compression point (stretch row, not met)
-   The model gives −48.9 / −54.9 / −55.6 dBm at tt / ss / ff against the
-   stretch limit of −45 dBm. At the held code the gain from the source EMF to
+   The model gives −49.0 / −54.9 / −55.5 dBm at tt / ss / ff against the
+   stretch limit of −45 dBm (CI run on 93b0764). At the held code the gain from the source EMF to
    the tank is about 35 dB at tt, so −45 dBm leaves 215 mV differential on the
    tank, where the slices at gm/ID of 10 have lost 15% of their conductance
-   (7% at the −48.9 dBm compression point). A Q of 60 to 110 spares only a
+   (7% at the −49.0 dBm compression point). A Q of 60 to 110 spares only a
    few percent of the slices' conductance. Meeting −45 dBm at ff would take
    about 3.4 times the slices' linear range, or 10 dB less gain. The
    architecture expected about −50 dBm, and no binding row is traded for it.

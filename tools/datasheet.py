@@ -437,19 +437,12 @@ def plot_q(narrow, points, run_name):
 
 def wide_noise_spot(run):
     """WIDE spot noise figure at tt and the frequency the noise deck took it at."""
-    try:
-        text = (run.bench_folder("noise", "tt") / "run.log").read_text(errors="replace")
-    except (DatasheetError, OSError):
-        return None
-    # the deck measures the -3 dB points of every capacitor code in order, then picks one
-    lows = re.findall(r"^f_low\s*=\s*(\S+)", text, re.MULTILINE)
-    highs = re.findall(r"^f_high\s*=\s*(\S+)", text, re.MULTILINE)
-    code = re.search(r"^cap_code = (\d+)", text, re.MULTILINE)
+    text = (run.bench_folder("noise", "tt") / "run.log").read_text(errors="replace")
+    centre = re.findall(r"^f_noise_mhz\s*=\s*(\S+)", text, re.MULTILINE)
     values = run.row_values("limqa", "wide_nf").get("tt")
-    if not (code and values) or len(lows) != len(bench.CAP_CODES) or len(highs) != len(bench.CAP_CODES):
-        return None
-    cap = int(code[1])
-    return math.sqrt(float(lows[cap]) * float(highs[cap])), values[0]
+    if len(centre) != 1 or not values:
+        raise DatasheetError("the noise bench at tt printed no single f_noise_mhz or no nf_db")
+    return float(centre[0]) * 1e6, values[0]
 
 
 def plot_noise(point, narrow_tt, run, run_name, view):

@@ -75,15 +75,19 @@ class Point:
         """Tank admittance without the gain stage and the buffer, which sit in their own two-ports."""
         return self.coil(f) + self.slices(tail, f) + self.bank(cap, f) + self.rest(f)
 
+    def loads(self, tail, cap, f=F_POINT):
+        """Every admittance on the tank nets but the coil."""
+        return (self.slices(tail, f) + self.bank(cap, f) + self.rest(f) +
+                self.interpolate("y_out_gain", f) + self.interpolate("y_in_buffer", f))
+
     def tank(self, tail, cap, f=F_POINT):
-        """Every admittance on the tank nets."""
-        return (self.shunt(tail, cap, f) + self.interpolate("y_out_gain", f) +
-                self.interpolate("y_in_buffer", f))
+        return self.coil(f) + self.loads(tail, cap, f)
 
     def _rest(self):
         """G_rest + jwC_rest: what the core's WIDE admittance holds beyond its blocks."""
         f = self.data.freq
         w = 2 * math.pi * f
+        # the benches' coil, whatever coil resistance this point models
         known = (1 / (R_COIL + 1j * w * L_TANK) + self.data.y_out_gain + self.data.y_in_buffer +
                  capacitive(self.data.y_negm[0], f) + capacitive(self.data.y_bank[CAP_REFERENCE], f))
         residual = self.data.y_core - known
@@ -98,7 +102,7 @@ class Point:
         """Pole pair of the tank as a measure.Resonance (q < 0 grows), at a tank amplitude."""
         f = F_POINT
         for _ in range(4):
-            y = self.tank(tail, cap, f) - self.coil(f)
+            y = self.loads(tail, cap, f)
             if amplitude > 0:
                 y = y + self.gmn(tail) * (1 - self.compression(amplitude))
             g = y.real

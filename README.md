@@ -35,14 +35,16 @@ temperature. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
-each configuration in `signoff/`) in a fresh clone with an empty HOME on
-2026-12-23, at the corners tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, res and cap
-high) and ff (1.98 V, 85 °C, res and cap low), with the calibration logic in
-the loop. The view column says what was simulated: "extracted" means
-limqa_negm and limqa_capbank from their capacitance extraction with the gain
-stage, buffer, detector and bias as schematic, and "schematic" means the
-block alone from its schematic. The mismatch samples use the PDK's mismatch
-models with fixed seeds 1 to 8.
+each configuration in `signoff/`) in a fresh clone of commit 93b0764 with an
+empty HOME on 2026-12-23, at the corners tt (1.8 V, 27 °C), ss (1.62 V,
+−40 °C, res and cap high) and ff (1.98 V, 85 °C, res and cap low), with the
+calibration logic in the loop. All three configurations ended SIGNOFF PASS.
+The view column says what was simulated: "extracted" means limqa_negm and
+limqa_capbank from their capacitance extraction with the gain stage, buffer,
+detector and bias as schematic, "schematic" means the block alone from its
+schematic, and "model" means the Python model fitted from block simulations
+at the corner. The mismatch samples use the PDK's mismatch models with fixed
+seeds 1 to 8. The datasheet (`doc/datasheet.md`) was built from the same run.
 
 | figure | view | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -71,6 +73,15 @@ models with fixed seeds 1 to 8.
 | bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank extracted | 1.0 to 2.0 | 1.62 to 1.67 | 1.92 to 1.95 | 1.36 to 1.45 | met |
 | negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.4 | 63.9 | 53.5 | printed |
 | held code / onset code / capacitor code | extracted | | 3 / 5 / 7 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
+| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.085 | 0.105 | 0.178 | met |
+| model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 27.0 | 30.1 | 31.0 | met |
+| model calibration code against the transistor sweep's onset less two (codes) | model vs extracted | 0 (stretch) | 0 | 0 | 0 | met |
+| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −49.0 | −54.9 | −55.5 | not met, listed in `signoff/pending` |
+| failed checks of the calibration bench around the model | RTL | 0 | 0 | | | met |
+| outputs unknown after reset in Icarus | RTL | 0 | 0 | | | met |
+| detailed-route and DRC violations of limqa_cal in the stock flow | stock flow | 0 | 0 | | | met |
+| setup / hold slack at the slow corner, 5% derate (ns) | stock flow | ≥ 0 | 8.774 / 0.556 | | | met |
+| setup / hold slack at the fast corner, 5% derate (ns) | stock flow | ≥ 0 | 9.568 / 0.164 | | | met |
 
 Both drawn blocks pass DRC (KLayout and Magic) and LVS in their own
 configurations: limqa_negm is 4683 µm² and limqa_capbank 12785 µm². The
@@ -78,10 +89,14 @@ startup figure reads 0 because the detector's loop reaches 90% of its current
 before the supply ramp ends. The crossings of the specification's ranges were
 run once outside CI, and their figures are in the design notes.
 
-The model, the logic bench around the model and the stock-flow rows do not
-exist yet, so their rows are not measured. The rows that are not met yet, and
-the parts not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints.
+The logic bench runs limqa_cal in Icarus against the model fitted on the
+schematic blocks at every corner, supply and temperature (317 cases), and the
+flow rows come from limqa_cal through the stock OpenROAD flow on sky130hd
+with the slow and fast Liberty. Four planted faults (a detector slip, a slip
+in the bias block that the model's gain catches, a back-off of one in
+limqa_cal and a wrong gate net in the negm layout) are each caught by their
+row. The one figure not met, the stretch compression point, is listed with
+its reason in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -160,10 +175,11 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) a CI run of this version takes about 25 minutes of wall time and 167
-to 176 minutes of CPU time (the last two runs on 2026-12-23, which gave the
-same figures). The narrow bench with its calibration transient is about 11 minutes
-a run on the extracted core, and the system bench about 12.
+(8 cores) the CI run of 93b0764 took 27.7 minutes of wall time and 196
+minutes of CPU time. The narrow bench with its calibration transient is about
+11 minutes a run on the extracted core and the system bench about 12, while
+the model bench takes about half a minute a corner, the logic bench about
+3 minutes and the flow about 2.
 
 ## Layout of the repository
 
