@@ -6,7 +6,7 @@ specification, the plan and the locked limits. They worked concrete cases throug
 it by hand and from the kit's model files, and reported only faults they could
 show. A second reading of the plan added four cases (A to D below). Every fix is
 in the architecture the blocks were built to. The last column says whether the
-run that covers a finding exists in this repository yet.
+run that covers a finding exists in this repository.
 
 First review
 ------------
@@ -97,23 +97,28 @@ First review
        85 °C oscillates at 0 °C.
      - medium
      - The datasheet states the recalibration interval from the model.
-     - a run that calibrates at one temperature end and measures at the other
-     - no, needs the model
+     - ``make recal`` calibrates at one temperature end and measures the AC,
+       the gain and the kick at the other, on the extracted core at tt and on
+       the model (``doc/recalibration_run.txt``); the datasheet states the
+       interval from the model at every corner
+     - yes
    * - 10
      - The model row has no error budget: 1.5 dB at Q of 150 allows only 8 µS
        of gnet error.
      - medium
      - g0 from the core's WIDE AC and gmn from the slices at the core's bias,
        each term held to 3 µS.
-     - model bench prints gnet_error
-     - no, needs the model
+     - model bench prints gnet_error_us beside gain_error_db (1.1 to 1.4 µS
+       at the three corners, ``signoff sim signoff/limqa.toml model``)
+     - yes
    * - 11
      - The −45 dBm compression point is out of reach with the first pair.
      - low
      - Slices at gm/ID of 10 and a low match step-up; the stretch row is
        printed and no binding row is traded for it.
-     - model bench prints p1db_dbm
-     - no, needs the model
+     - model bench prints p1db_dbm at every corner; −49.0 / −54.9 / −55.5 dBm,
+       listed as not met in ``signoff/pending``
+     - yes
 
 Second reading
 --------------
@@ -159,9 +164,9 @@ Second reading
        negative.
      - medium
      - fc_error_pct, gain_error_db and cal_code_error are magnitudes.
-     - pytest case for fc_error_pct of either sign; the model's two figures
-       wait for the model
-     - fc_error_pct yes; the model's no
+     - pytest cases for fc_error_pct, the model's gain agreement and its
+       calibration code error, each of either sign
+     - yes
 
 Review of the first schematic core
 ----------------------------------
@@ -257,4 +262,17 @@ runs named in the README's results table unless a case names its own.
        row), make sim adds the WIDE AC and .noise decks, names each step as it
        starts, and says where the results are.
      - make sim
+     - yes
+   * - 19
+     - Finding 9 on the first schematic core at tt: calibrated at 85 °C (held
+       4) the core at −40 °C sat at its onset, and calibrated at −40 °C (held
+       2) it had Q 39.1 and 21.7 dB at 85 °C.
+     - medium
+     - The datasheet states the recalibration interval from the model at
+       every corner, with the specification's coil and with a copper coil,
+       beside one transistor run. A bias that holds the step over temperature
+       is left for later.
+     - ``make recal`` and the datasheet's recalibration section. On the
+       extracted core the −40 °C calibration holds 3 and gives Q 54.7 at
+       85 °C, and the 85 °C one still grows at −40 °C.
      - yes

@@ -56,7 +56,9 @@ def end_to_end(model, vdd=None, **options):
         cal = point.calibrate()
         far = model.at(vdd, other, **options)
         onset = far.onset(cal["cap"])
+        q = far.q(cal["held"], cal["cap"])
         result[(cal_temp, other)] = {
-            "held": cal["held"], "cap": cal["cap"], "q": far.q(cal["held"], cal["cap"]),
+            "held": cal["held"], "cap": cal["cap"], "q": q,
+            "gain_db": far.peak_gain_db(cal["held"], cal["cap"])[1] if q > 0 else None,
             "margin": None if onset is None else onset - cal["held"], "back_off": BACK_OFF}
     return result
