@@ -388,7 +388,7 @@ slices and the bank at 915 MHz; and a DC sweep of the slices for the
 large-signal conductance. It adds the coil, the gain stage's output, the
 slices, the bank, the buffer's input and a rest (detector and wiring, about
 27 fF and −2 µS) into the tank, and finds its poles from L C s² + (R C + G L) s
-+ (1 + G R) = 0. In the CI run on 93b0764 the model bench gave a gain error
++ (1 + G R) = 0. In the CI run on 4e261b6 the model bench gave a gain error
 of 0.085 / 0.105 / 0.178 dB at tt / ss / ff against the extracted core, and
 the same held code as the transistor sweep.
 
@@ -422,7 +422,7 @@ Ring limit took 35 s a corner
 
 Compression point (stretch row, not met)
    The model gives −49.0 / −54.9 / −55.5 dBm at tt / ss / ff against the
-   stretch limit of −45 dBm (CI run on 93b0764). At the held code the gain from the source EMF to
+   stretch limit of −45 dBm (CI run on 4e261b6). At the held code the gain from the source EMF to
    the tank is about 35 dB at tt, so −45 dBm leaves 215 mV differential on the
    tank, where the slices at gm/ID of 10 have lost 15% of their conductance
    (7% at the −49.0 dBm compression point). A Q of 60 to 110 spares only a
@@ -496,7 +496,8 @@ just above a temperature at which the onset moves down a code, and the tank
 then stays stable with its Q still in the window. ``make recal`` ran the end
 cases on the extracted core at tt (``doc/recalibration_run.txt``). Calibrated
 at 85 °C (held 4) the tank grows at −40 °C, and calibrated at −40 °C (held 3)
-it has Q 54.7 at 85 °C, where the model gives 54.2.
+it has Q 54.7, 24.6 dB and a kick decay of 0.088 µs at 85 °C, where the
+model gives Q 54.2 and 24.5 dB.
 
 Datasheet
 ---------

@@ -108,8 +108,8 @@ First review
      - medium
      - g0 from the core's WIDE AC and gmn from the slices at the core's bias,
        each term held to 3 µS.
-     - model bench prints gnet_error_us beside gain_error_db (1.1 to 1.4 µS
-       at the three corners, ``signoff sim signoff/limqa.toml model``)
+     - model bench prints gnet_error_us beside gain_error_db (1.35 / 1.16 /
+       1.38 µS at tt / ss / ff in the CI run on 4e261b6)
      - yes
    * - 11
      - The −45 dBm compression point is out of reach with the first pair.
@@ -273,6 +273,7 @@ runs named in the README's results table unless a case names its own.
        beside one transistor run. A bias that holds the step over temperature
        is left for later.
      - ``make recal`` and the datasheet's recalibration section. On the
-       extracted core the −40 °C calibration holds 3 and gives Q 54.7 at
-       85 °C, and the 85 °C one still grows at −40 °C.
+       extracted core the −40 °C calibration holds 3 and gives Q 54.7,
+       24.6 dB and a kick decay of 0.088 µs at 85 °C, and the 85 °C one still
+       grows at −40 °C.
      - yes

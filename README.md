@@ -35,7 +35,7 @@ temperature. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
-each configuration in `signoff/`) in a fresh clone of commit 93b0764 with an
+each configuration in `signoff/`) in a fresh clone of commit 4e261b6 with an
 empty HOME on 2026-12-23, at the corners tt (1.8 V, 27 °C), ss (1.62 V,
 −40 °C, res and cap high) and ff (1.98 V, 85 °C, res and cap low), with the
 calibration logic in the loop. All three configurations ended SIGNOFF PASS.
@@ -175,8 +175,9 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run of 93b0764 took 27.7 minutes of wall time and 196
-minutes of CPU time. The narrow bench with its calibration transient is about
+(8 cores) the CI run of 4e261b6 took 23.8 minutes of wall time and 165
+minutes of CPU time (the run of 93b0764 before it, with the same figures, took
+27.7 and 196). The narrow bench with its calibration transient is about
 11 minutes a run on the extracted core and the system bench about 12, while
 the model bench takes about half a minute a corner, the logic bench about
 3 minutes and the flow about 2.
