@@ -13,8 +13,6 @@ from limqa import bench, measure
 from limqa.model import Model
 from limqa.spice import ROOT, Setup, SimError
 
-FINE_POINTS = 2601
-
 
 def step(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
@@ -54,9 +52,7 @@ def main():
     print(f"gnet_error_us = {gnet_error * 1e6:.2f}")
 
     step(f"transistor AC at the model's held code {held}")
-    centre = resonances[held].f0
-    sweep = (centre * 0.96, centre * 1.04, FINE_POINTS)
-    freq, response = bench.ac_responses(setup, "held_ac", [(held, cap)], sweep)[(held, cap)]
+    freq, response = bench.held_response(setup, held, cap, resonances[held].f0)
     _, transistor_gain = measure.peak(freq, np.abs(response))
     print(f"transistor_gain_db = {transistor_gain:.3f}")
     print(f"gain_error_db = {measure.agreement(model_gain, transistor_gain):.3f}")

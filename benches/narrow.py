@@ -12,16 +12,8 @@ import numpy as np
 from limqa import bench, measure
 from limqa.spice import ROOT, Setup, SimError
 
-FINE_POINTS = 2601
 KICK_NS = 10
 RECORD_US = 2.0
-
-
-def held_response(setup, tail, cap, centre):
-    """Fine AC around the resonance at the held code."""
-    sweep = (centre * 0.96, centre * 1.04, FINE_POINTS)
-    responses = bench.ac_responses(setup, "held_ac", [(tail, cap)], sweep)
-    return responses[(tail, cap)]
 
 
 def kick_body(setup, tail, cap):
@@ -102,7 +94,7 @@ def main():
     print(f"code_margin = {onset - held}")
 
     step(f"AC at the held code {held}")
-    freq, response = held_response(setup, held, cap, resonances[held].f0)
+    freq, response = bench.held_response(setup, held, cap, resonances[held].f0)
     bench.require_draw_check(setup)
     f_peak, gain_db = measure.peak(freq, np.abs(response))
     print(f"gain_db = {gain_db:.3f}")

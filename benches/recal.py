@@ -9,18 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from limqa import bench, measure
 from benches import narrow
+from limqa import bench, measure
 from limqa.model import Model, drift
 from limqa.spice import ROOT, Setup, SimError
-
-FINE_POINTS = 2601
 
 
 def held_figures(setup, held, cap, centre):
     """Q, peak gain and kick decay of a held code, as the narrow bench takes them."""
-    sweep = (centre * 0.96, centre * 1.04, FINE_POINTS)
-    freq, response = bench.ac_responses(setup, "held_ac", [(held, cap)], sweep)[(held, cap)]
+    freq, response = bench.held_response(setup, held, cap, centre)
     q = measure.q_from_3db(freq, np.abs(response))
     _, gain = measure.peak(freq, np.abs(response))
     try:

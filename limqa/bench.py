@@ -86,6 +86,12 @@ def ac_responses(setup, name, points, sweep=SWEEP):
     return responses
 
 
+def held_response(setup, tail, cap, centre, points=2601):
+    """Fine AC within 4% of a resonance, for Q from the -3 dB points and the peak gain."""
+    sweep = (centre * 0.96, centre * 1.04, points)
+    return ac_responses(setup, "held_ac", [(tail, cap)], sweep)[(tail, cap)]
+
+
 def fit_near_peak(freq, response, span=FIT_SPAN):
     centre = freq[np.argmax(np.abs(response))]
     window = (freq > centre * (1 - span)) & (freq < centre * (1 + span))

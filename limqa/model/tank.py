@@ -5,20 +5,16 @@ import math
 import numpy as np
 
 from limqa import measure
+from limqa.bench import CAP_CODES, START_CAP, TAIL_CODES
+from limqa.measure import L_TANK
 from limqa.model import network
 from limqa.model.blocks import CAP_REFERENCE, F_POINT
 
 K_BOLTZMANN = 1.380649e-23
-T_NOISE = 290.0
-L_TANK = 27e-9
 # 3.1 ohm in series with each 13.5 nH half, as the specification gives the coil (Q of 25)
 R_COIL = 6.2
 # copper, for the coil comparison only
 COPPER_TC = 0.00393
-F_TARGET = 915e6
-TAIL_CODES = range(32)
-CAP_CODES = range(16)
-START_CAP = 7
 BACK_OFF = 2
 
 
