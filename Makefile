@@ -37,7 +37,9 @@ endif
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/limqa.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@set -e; for cell in $(DRAWN); do \
+	  (cd build/layout && $(MAGIC) ../../layout/$$cell.tcl > $$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds" >&2; exit 1; }; done
 
 # the committed layout pictures, rendered by KLayout

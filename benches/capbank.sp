@@ -76,14 +76,16 @@ if valid = 1
     echo "step_pct = $&step"
     let code = code + 1
   end
+  let code = 0
+  while code < 16
+    let loss = 1e6*conductance[code]
+    echo "loss_us = $&loss"
+    let code = code + 1
+  end
   let c_code0_pf = 1e12*capacitance[0]
   let c_code15_pf = 1e12*capacitance[15]
-  let g_code0_us = 1e6*conductance[0]
-  let g_code15_us = 1e6*conductance[15]
   echo "c_code0_pf = $&c_code0_pf"
   echo "c_code15_pf = $&c_code15_pf"
-  echo "g_code0_us = $&g_code0_us"
-  echo "g_code15_us = $&g_code15_us"
 end
 .endc
 .end
