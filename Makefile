@@ -52,9 +52,11 @@ drc: layout
 lvs: layout
 	@set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs; done
 
-# capacitance only, into build/extracted/ where make sim and make sweep pick it up
+# into build/extracted/, the bank with its resistance and a copy with it on the RF nets only,
+# where make sim and make sweep pick them up
 pex: layout
 	@set -e; for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
+	$(PYTHON) tools/reduce_extraction.py build/extracted/limqa_capbank.spice build/extracted/limqa_capbank_rf.spice
 
 sim: deps rtl pex
 	$(PYTHON) -m limqa.sim --corner $(CORNER) --mode $(MODE) --code $(CODE)
@@ -83,8 +85,18 @@ recal: deps pex
 flow: deps
 	$(PYTHON) benches/flow.py
 
-# doc/datasheet.md and its curves, from the last signoff run and the model
-datasheet: deps pex
+# doc/datasheet.md and its curves, from the last signoff run and the model. The run's results are
+# checked before anything is installed or drawn, so a fresh clone hears at once what to run first.
+datasheet:
+	@for config in limqa limqa_negm limqa_capbank; do \
+	  for file in spec/values.csv report.json; do \
+	    test -f build/signoff/$$config/$$file || { \
+	      echo "make datasheet: build/signoff/$$config/$$file is missing. Run make signoff first" \
+	           "(signoff run on every configuration in signoff/, about 25 minutes on 8 cores), then make datasheet." >&2; \
+	      exit 1; }; \
+	  done; \
+	done
+	@$(MAKE) --no-print-directory deps pex
 	$(PYTHON) tools/datasheet.py
 
 test: deps rtl
@@ -92,7 +104,7 @@ test: deps rtl
 	tests/rtl/run.sh > build/rtl/summary.txt; status=$$?; cat build/rtl/summary.txt; \
 	  [ $$status -eq 0 ] && grep -qx 'failures = 0' build/rtl/summary.txt && grep -qx 'reset_unknowns = 0' build/rtl/summary.txt
 
-signoff: deps rtl layout
+signoff: deps rtl pex
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \

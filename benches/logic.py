@@ -53,8 +53,9 @@ def write_tables(cases, rundir):
         final = tank_number(case.trial)
         first = tank_number(case.first) if case.first is not None else final
         controls += [first, final, case.trial.force, case.mode, case.mode_cycle,
-                     case.start_cycle, case.start_width, case.seed]
-    (rundir / "controls.hex").write_text("".join(f"{word:08x}\n" for word in controls))
+                     case.start_cycle, case.start_width, case.seed, case.reset_cycle]
+    # two's complement, so a start in cycle -1 reads back as -1
+    (rundir / "controls.hex").write_text("".join(f"{word & 0xFFFFFFFF:08x}\n" for word in controls))
 
     lines = []
     for traces in tanks:
@@ -140,7 +141,7 @@ def judge(case, observed, complaints):
 
 
 def run(points, rundir, seed=SEED, rtl=RTL):
-    """Build the cases on the model points, simulate them, and return failures and unknown outputs."""
+    """Build the cases on the model points, simulate them, and return failures, unknown outputs and early holds."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     cases = calmodel.build_cases(points, seed)
@@ -171,7 +172,17 @@ def run(points, rundir, seed=SEED, rtl=RTL):
         print(f"detector onset above the pole onset, a growing code below threshold: {len(above)} cases")
         for name in above:
             print(f"  {name}")
-    return failures, unknowns
+    return failures, unknowns, early_holds(cases)
+
+
+def early_holds(cases):
+    """Grid and mismatch cases whose held code sits below the pole onset less two, with Q at that code."""
+    early = []
+    for case in cases:
+        if case.point is not None and case.trial.early_hold():
+            code, _ = case.trial.held()
+            early.append((case.trial.tank.q(code), case.name, code, case.trial.tank.pole_onset()))
+    return sorted(early)
 
 
 def model_points(rundir):
@@ -193,12 +204,19 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
     try:
         points = model_points(rundir)
-        failures, unknowns = run(points, rundir)
+        failures, unknowns, early = run(points, rundir)
     except (BenchError, SimError, MeasureError, ValueError) as failure:
         log(str(failure))
         return 1
+    print(f"early holds, held code below the pole onset less two: {len(early)} grid and mismatch cases")
+    for q, name, code, pole in early:
+        print(f"  {name}: held {code}, pole onset {pole}, Q {q:.1f}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"early_holds = {len(early)}")
+    # with no early hold there is no Q to give, so the figure is left out
+    if early:
+        print(f"early_hold_min_q = {early[0][0]:.2f}")
     return 0
 
 

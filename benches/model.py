@@ -11,6 +11,7 @@ import numpy as np
 
 from limqa import bench, measure
 from limqa.model import Model
+from limqa.model.blocks import F_POINT
 from limqa.spice import ROOT, Setup, SimError
 
 
@@ -27,15 +28,27 @@ def main():
 
     step("block simulations and the fit")
     point = Model.fit(setup=setup).at()
-    print(f"rest_conductance_us = {point.g_rest * 1e6:.3f}")
+    buffer_in = point.interpolate("y_in_buffer", F_POINT).real
+    print(f"coil as measured at 915 MHz: {point.coil_ohms:.3f} ohm, {point.coil_henries * 1e9:.3f} nH; "
+          f"buffer input into the mixer {buffer_in * 1e6:.2f} uS")
+    detector = point.detector(F_POINT)
+    print(f"detector input at 915 MHz: {detector.real * 1e6:.3f} uS, "
+          f"{detector.imag / (2 * np.pi * F_POINT) * 1e15:.2f} fF")
+    print(f"detector_conductance_us = {detector.real * 1e6:.3f}")
+    print(f"rest of the tank (wiring): {point.g_rest * 1e6:.3f} uS, "
+          f"fit within {point.rest_error * 1e6:.3f} uS")
+    print(f"rest_conductance_us = {abs(point.g_rest) * 1e6:.3f}")
     print(f"rest_capacitance_ff = {point.c_rest * 1e15:.3f}")
 
-    step("calibration on the model")
+    step("calibration on the model, through the trial model of limqa_cal")
     cal = point.calibrate()
     cap, held = cal["cap"], cal["held"]
+    if cal["error"]:
+        raise measure.MeasureError(f"the model's calibration ends in error (detector onset {cal['detector_onset']})")
     model_peak, model_gain = point.peak_gain_db(held, cap)
     print(f"cap_code = {cap}")
     print(f"model_onset = {cal['onset']}")
+    print(f"model_detector_onset = {cal['detector_onset']}")
     print(f"model_held = {held}")
     print(f"gain_db = {model_gain:.3f}")
     print(f"q = {point.q(held, cap):.2f}")

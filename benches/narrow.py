@@ -25,7 +25,7 @@ def kick_body(setup, tail, cap):
             bench.pin_sources(setup.vdd, bench.code_levels(tail, cap)) +
             f"ikick tank_n tank_p pwl(0 0 {KICK_NS}n 0 {KICK_NS + 0.05}n 50u "
             f"{KICK_NS + 0.5}n 50u {KICK_NS + 0.55}n 0)\n"
-            ".option method=trap\n"
+            ".option method=trap\n" + bench.SOLVER +
             ".control\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
             "save v(tank_p) v(tank_n)\n"

@@ -59,7 +59,7 @@ def body(setup, cap, pairs):
             f"vsup vdd 0 {ramp}\n" +
             bench.harness_lines(mode, RESET) +
             bench.source_lines(TONE, TONE_V) + pins +
-            ".option method=trap\n"
+            ".option method=trap\n" + bench.SOLVER +
             ".control\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
             f"save {' '.join(f'v({n})' for n in nodes)} i(vsup)\n"

@@ -3,7 +3,7 @@
 * one bank unit: MIM, series NMOS switch, MIM
 * The top plates face the switch, so the bottom plates' substrate capacitance sits on the tank
 * nets and the switch nodes carry as little fixed capacitance as possible.
-.subckt limqa_capbank_unit tank_p tank_n gate node_a node_b vss switch_width=10
+.subckt limqa_capbank_unit tank_p tank_n gate node_a node_b vss switch_width=10.5
 xcap_p node_a tank_p sky130_fd_pr__cap_mim_m3_1 W=4.77 L=4.77
 xcap_n node_b tank_n sky130_fd_pr__cap_mim_m3_1 W=4.77 L=4.77
 xswitch node_a gate node_b vss sky130_fd_pr__nfet_01v8 L=0.15 W={switch_width} nf=1 ad={0.29*switch_width} as={0.29*switch_width} pd={2*(switch_width+0.29)} ps={2*(switch_width+0.29)}
@@ -25,8 +25,8 @@ xsegment6 tap5 level vss sky130_fd_pr__res_high_po W=0.35 L=53.5
 * fixed part
 * Trimmed on the extracted core, so that code 0 sits above and code 15 below 915 MHz at every corner.
 * Two MIMs in antiparallel keep the plate parasitics the same on both tank nets.
-xfixed_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=13.36 L=13.36
-xfixed_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 W=13.36 L=13.36
+xfixed_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=13.22 L=13.22
+xfixed_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 W=13.22 L=13.22
 
 * drive rail, off level and foot, twenty equal segments
 * The drivers run from 19/20 of vdd (1.88 V at ff), so an on switch keeps about 0.1 V of room
@@ -71,7 +71,7 @@ xbias_b0 node_b0 level0 vss limqa_capbank_bias
 * Switch widths differ by bit to even out the off-state capacitance a unit sees in the drawn bank.
 * Bit 3 shares its node wiring among eight units and the low bits among few, so bit 3 gets the
 * widest switches. Without that wiring the schematic's bit 3 steps come out about 4% light.
-xunit0_0 tank_p tank_n gate0 node_a0 node_b0 vss limqa_capbank_unit switch_width=10
+xunit0_0 tank_p tank_n gate0 node_a0 node_b0 vss limqa_capbank_unit switch_width=10.5
 
 * bit 1
 xbuffer_p1 cap_b1 cap1 rail vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -82,8 +82,8 @@ xlevel_p1 level1 gate1 off_level off_level sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
 xlevel_n1 level1 gate1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_a1 node_a1 level1 vss limqa_capbank_bias
 xbias_b1 node_b1 level1 vss limqa_capbank_bias
-xunit1_0 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.3
-xunit1_1 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.3
+xunit1_0 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.5
+xunit1_1 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.5
 
 * bit 2
 xbuffer_p2 cap_b2 cap2 rail vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -94,10 +94,10 @@ xlevel_p2 level2 gate2 off_level off_level sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
 xlevel_n2 level2 gate2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_a2 node_a2 level2 vss limqa_capbank_bias
 xbias_b2 node_b2 level2 vss limqa_capbank_bias
-xunit2_0 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=12.5
-xunit2_1 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=12.5
-xunit2_2 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=12.5
-xunit2_3 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=12.5
+xunit2_0 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
+xunit2_1 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
+xunit2_2 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
+xunit2_3 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
 
 * bit 3
 xbuffer_p3 cap_b3 cap3 rail vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

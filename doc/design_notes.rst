@@ -149,6 +149,49 @@ No spare tuning range at ss and ff
    MIM spread. The fc_error row was met, but the extracted core must not add
    more spread. The bank was re-centred on the extraction (below).
 
+Bank loss hidden by the capacitance-only extraction
+   With its resistance extracted, the first drawn bank lost 50 µS at code 0
+   and 149 µS at code 15 at tt, against 15 and 16 µS from the capacitance
+   extraction every bench had used and 258 µS for the coil itself. By net,
+   37 to 55 µS sat on the tank nets and 76 µS on the switch nodes at code
+   15. Three things caused it. The switch contacts covered 45% of each strip
+   at opposite ends, both tank pins sat at the west end of 115 µm of 2 µm
+   metal 4, and each fixed MIM fed its bottom plate through a 0.48 µm strap.
+   Full contacts alone only brought code 15 to 130 µS. We redrew the bank
+   as follows:
+
+   - every switch is two devices of half the width, contacted over the
+     whole strip, with two cuts at every via of the plate-to-switch stack;
+   - each fixed MIM is turned so that its plate and its bottom-plate strip
+     meet their buses over the full 13 µm;
+   - the tank buses are 3.8 µm of metal 4 under 8.6 µm of metal 5, labelled
+     once at the middle of the bank.
+
+   The extraction with resistance now gives 15.1 to 32.7 µS at tt, 17.6 to
+   42.7 µS at ss and 13.0 to 26.3 µS at ff over codes 0 to 15 (``signoff sim
+   signoff/limqa_capbank.toml capbank``). The limqa_capbank and limqa
+   configurations both extract the bank with resistance.
+
+Long switch fingers extract with a diffusion ladder
+   Magic's resistance extraction puts a transistor's source or drain terminal
+   at one point. Where the licon and mcon arrays along a strip fall out of
+   step, it models the diffusion as a ladder along the finger to that point,
+   which comes to about 96 Ω whatever the width. Where the arrays are in step
+   it lumps the contacts (16 Ω at 7.85 µm, 22 Ω at 5.25 µm). On single devices
+   the ladder appeared at 5.0, 5.5, 5.65, 6.25, 7.0, 7.5, 9.0 and 12.5 µm and
+   beyond, and not at 4.0, 4.5, 5.25, 5.75, 6.0, 6.5, 7.85 and 8.5 µm. The
+   half-switches are therefore 5.25, 5.75, 6.5 and 7.85 µm, and the bits'
+   switches 10.5, 11.5, 13 and 15.7 µm. The ladder is the extractor's, since
+   a real finger takes its channel current along its whole width, but the
+   aligned widths cost nothing.
+
+Extracted bank re-trimmed after the redraw
+   The redrawn bank had 21 fF more at code 0 and a 0.5% smaller range, and
+   code 0 sat 0.31% below 915 MHz at ss with the held code. The fixed MIMs
+   went from 13.36 to 13.22 µm. With the AC at a tail code near the held one,
+   code 0 then sits 0.49% above 915 MHz at ss and code 15 0.44% below it at
+   ff.
+
 Detector
 --------
 

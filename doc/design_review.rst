@@ -277,3 +277,113 @@ runs named in the README's results table unless a case names its own.
        24.6 dB and a kick decay of 0.088 µs at 85 °C, and the 85 °C one still
        grows at −40 °C.
      - yes
+
+Review of the drawn blocks
+--------------------------
+
+Once limqa_negm and limqa_capbank were drawn and the model, logic bench and
+flow were in, the CI run was repeated in a fresh clone, the calibration
+transients at ss and ff were read from the drawn core, and the two layouts and
+the model were read again. The bank was also extracted with its resistance,
+which no bench had done. Rows 29 and on, the four blocks still to be drawn,
+are left for their layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 20
+     - With its resistance extracted the drawn bank lost 50 µS at code 0 and
+       149 µS at code 15 at tt, against 15 and 16 µS from the capacitance
+       extraction every bench used. The switch contacts covered 45% of each
+       strip at opposite ends, both tank pins sat at one end of 115 µm of
+       2 µm metal 4, the fixed MIMs fed their bottom plates through 0.48 µm
+       straps, and every via was a single cut.
+     - high
+     - Switches of two half-width devices contacted along the whole strip,
+       two cuts at every via of the plate-to-switch stack, fixed MIMs turned
+       to meet their buses over their full width, buses on metal 4 and 5
+       labelled at the middle, fixed MIMs re-trimmed from 13.36 to 13.22 µm.
+       Both configurations extract the bank with resistance, and the long
+       benches take it with the resistance on the RF nets only.
+     - locked row capbank_loss (52 µS, every code and corner) on the full
+       extraction; planted fault with the contacts back over 45% of the strip
+     - yes
+   * - 21
+     - The tail DAC's reference diode sat 44 µm from slice 0, and the top tail
+       row's 368 µA returned down a 0.5 µm metal 3 bus, so those tails ran
+       about 1.4% low. Slice 4 filled the outer columns.
+     - medium
+     - Both tail rows together, point-symmetric about the diode in the
+       centre place beside slice 0, slices interleaved, vss on a 2 µm metal 2
+       and metal 3 strap at each row into a wide bus.
+     - negm_step at every corner, narrow_q_mismatch
+     - yes
+   * - 22
+     - The pair array's two sides had centroids 0.35 µm apart (uneven row
+       pitch), no dummy rows and no guard ring.
+     - low
+     - The same tracks on every pair row (8.5 µm pitch), a dummy row above
+       and below, a vss tap ring. Slices 1 to 4 share the array's centre, and
+       the sides differ by 0.27 µm, all from slice 0's single unit.
+     - negm_step, narrow_q_mismatch
+     - yes
+   * - 23
+     - Single via2 cuts at the negm bus junctions carried 368 µA, 77% of
+       their rating at 90 °C.
+     - low
+     - Two cuts or more at every via, so the slice 4 junction runs at 38%.
+     - read in the layout script
+     - yes
+   * - 24
+     - model_cal_code compared the pole onset less two with the transistor
+       sweep, while limqa_cal decides on det at the end of each trial. A
+       barely stable code still rings above threshold and the search holds
+       one lower (21 of 317 logic-bench cases, Q down to 44.9).
+     - medium
+     - The model's held code comes from the trial model of limqa_cal. The
+       logic bench prints the early holds and their lowest Q. That Q is 45.4,
+       more than 10% above 40, so the trial is unchanged.
+     - model_cal_code (stretch), logic bench figures early_holds and
+       early_hold_min_q
+     - yes
+   * - 25
+     - The model's rest term absorbed the buffer's −12 µS, because the
+       buffer fixture ran with open outputs, and the board's match and coil
+       resistance were typed into the model.
+     - low
+     - The buffer fixture drives the mixer as the core does, the coil and
+       match come from their decks, and the detector's input has a term of
+       its own.
+     - own rows model_gnet and model_rest (3 µS each)
+     - yes
+   * - 26
+     - scipy was named as a model package and imported nowhere.
+     - low
+     - brentq for the ring limit, the tank amplitude and the compression
+       point, and a PCHIP interpolant for the compression curve.
+     - pytest of the model
+     - yes
+   * - 27
+     - The logic bench never reset mid-trial, never started or changed mode
+       on the decision cycle or in the auto-zero cycles, and did not check
+       error and code during a calibration.
+     - low
+     - 23 more cases, and code and error checked on every cycle of a
+       calibration.
+     - logic_bench (340 cases)
+     - yes
+   * - 28
+     - ``make datasheet`` in a fresh clone stopped with "values.csv is
+       missing", and its first two rows read as one row printed twice.
+     - low
+     - It now says to run ``make signoff`` first, and the two whole-circuit
+       rows say which holds at tt alone and which at every corner.
+     - make datasheet in a fresh clone
+     - yes

@@ -1,13 +1,13 @@
 # LIMQA capacitor bank, limqa_capbank, from the kit's device generators
 
 # fixed MIM side (W = L), the same as xfixed_p and xfixed_n in the schematic
-set capbank_fixed_side 13.36
+set capbank_fixed_side 13.22
 
 namespace eval capbank {
     variable unit_side 4.77
     variable pitch 5.65
     # switch width per bit, as in the schematic
-    variable switch_width {10 11.3 12.5 15.7}
+    variable switch_width {10.5 11.5 13 15.7}
     # slot order from left to right, common centroid about slot 7.5, with the channel in slot 8
     variable slots {3 2 3 2 3 1 3 0 - 3 1 3 2 3 2 3}
     # each bit's bias resistors sit under the gap after this slot, so its node lines drop straight down
@@ -60,6 +60,22 @@ proc capbank::via3 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal 4 riser from a MIM top plate at plate_y to a node line at y, two cuts at each via
+proc capbank::stack {x y plate_y} {
+    set toward [expr {$plate_y > $y ? 1 : -1}]
+    rect metal4 [expr {$x - 0.5}] [expr {$y + 0.3 * $toward}] [expr {$x + 0.5}] $plate_y
+    foreach dx {-0.26 0.26} {
+        foreach dy {0.55 1.07} {
+            via3 [expr {$x + $dx}] [expr {$y + $dy * $toward}]
+        }
+        via2 [expr {$x + $dx * 0.92}] $y
+    }
+    set near [expr {$y - 0.19 * $toward}]
+    rect metal2 [expr {$x - 0.43}] [expr {$y - 0.19}] [expr {$x + 0.43}] [expr {$y + 0.19}]
+    set far [expr {$y + 1.27 * $toward}]
+    rect metal3 [expr {$x - 0.46}] [expr {min($near, $far)}] [expr {$x + 0.46}] [expr {max($near, $far)}]
 }
 
 # substrate or well tap strip on local interconnect
@@ -144,8 +160,8 @@ proc limqa_capbank_draw {outdir fixed_side} {
 
     # band rows
     for {set bit 0} {$bit < 4} {incr bit} {
-        set y_a($bit) [expr {1.2 + $bit}]
-        set y_b($bit) [expr {-1.2 - $bit}]
+        set y_a($bit) [expr {0.5 + $bit}]
+        set y_b($bit) [expr {-0.5 - $bit}]
         set y_g($bit) [expr {7.2 + 0.7 * $bit}]
         set x_drop($bit) [expr {[lindex $drops $bit] * $pitch + $pitch / 2.0}]
         set xs_a($bit) [list [expr {$x_drop($bit) - 0.415}]]
@@ -156,7 +172,7 @@ proc limqa_capbank_draw {outdir fixed_side} {
     set mim_y [expr {10.2 + $unit_half}]
     set x_channel [expr {8 * $pitch}]
     set y_tap 5.7
-    set shields {0 1.7 2.7 3.7 -1.7 -2.7 -3.7}
+    set shields {0 1 2 3 -1 -2 -3}
 
     # unit slots
     set index 0
@@ -166,34 +182,33 @@ proc limqa_capbank_draw {outdir fixed_side} {
         if {$bit eq "-"} {
             continue
         }
-        set width [lindex $switch_width $bit]
+        # Each switch is two devices of half the width side by side, node a on the outer strips
+        # and node b on the inner ones. A single long finger extracts with its diffusion as a
+        # ladder to one terminal, some 100 ohm at 15.7 um, which is most of the on loss.
+        set width [expr {[lindex $switch_width $bit] / 2.0}]
         set half [expr {$width / 2.0}]
 
         # MIMs with their top plates toward the switch
         capbank::place mim_a$index $x $mim_y 270 sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side
         capbank::place mim_b$index $x [expr {-$mim_y}] 90 sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side
-        capbank::place switch$index $x 0 0 sky130_fd_pr__nfet_01v8 w $width l 0.15 nf 1 guard 0 viasrc +45 viadrn -45
+        foreach side {-1 1} {
+            set device [expr {$x + 0.55 * $side}]
+            capbank::place switch$index[expr {$side < 0 ? "l" : "r"}] $device 0 0 sky130_fd_pr__nfet_01v8 \
+                w $width l 0.15 nf 1 guard 0 viasrc 100 viadrn 100
+            capbank::via1 [expr {$x + 0.77 * $side}] $y_a($bit)
+            capbank::via1 [expr {$x + 0.33 * $side}] $y_b($bit)
+            capbank::rect metal1 [expr {$device - 0.15}] [expr {$half + 0.16}] [expr {$device + 0.15}] [expr {$y_g($bit) + 0.18}]
+            capbank::via1 $device $y_g($bit)
+            capbank::pad $device [expr {-$half - 0.39}] -1
+            lappend xs_g($bit) $device
+        }
 
-        # top plates down to the node lines, through a stack beside the plate
-        capbank::rect metal4 [expr {$x - 1.8}] [expr {$y_a($bit) + 0.3}] [expr {$x - 1.2}] 11.0
-        capbank::via3 [expr {$x - 1.5}] [expr {$y_a($bit) + 0.5}]
-        capbank::rect metal3 [expr {$x - 1.7}] [expr {$y_a($bit) - 0.19}] [expr {$x - 1.3}] [expr {$y_a($bit) + 0.7}]
-        capbank::via2 [expr {$x - 1.5}] $y_a($bit)
-        capbank::rect metal4 [expr {$x + 1.2}] -11.0 [expr {$x + 1.8}] [expr {$y_b($bit) - 0.3}]
-        capbank::via3 [expr {$x + 1.5}] [expr {$y_b($bit) - 0.5}]
-        capbank::rect metal3 [expr {$x + 1.3}] [expr {$y_b($bit) - 0.7}] [expr {$x + 1.7}] [expr {$y_b($bit) + 0.19}]
-        capbank::via2 [expr {$x + 1.5}] $y_b($bit)
+        # top plates down to the node lines, through via pairs beside the switch
+        capbank::stack [expr {$x - 1.24}] $y_a($bit) 11.0
+        capbank::stack [expr {$x + 1.24}] $y_b($bit) -11.0
 
-        # node a on the upper half of the left strip, node b on the lower half of the right one
-        capbank::via1 [expr {$x - 0.25}] $y_a($bit)
-        capbank::via1 [expr {$x + 0.25}] $y_b($bit)
-        capbank::rect metal1 [expr {$x - 0.15}] [expr {$half + 0.16}] [expr {$x + 0.15}] [expr {$y_g($bit) + 0.18}]
-        capbank::via1 $x $y_g($bit)
-        capbank::pad $x [expr {-$half - 0.39}] -1
-
-        lappend xs_a($bit) [expr {$x - 1.5}] [expr {$x - 0.25}]
-        lappend xs_b($bit) [expr {$x + 0.25}] [expr {$x + 1.5}]
-        lappend xs_g($bit) $x
+        lappend xs_a($bit) [expr {$x - 1.6}] [expr {$x + 0.77}]
+        lappend xs_b($bit) [expr {$x - 0.33}] [expr {$x + 1.6}]
     }
 
     # bottom plates of each MIM row joined into one sheet
@@ -202,28 +217,47 @@ proc limqa_capbank_draw {outdir fixed_side} {
     capbank::rect metal3 $sheet_x0 [expr {$mim_y - $unit_half}] $sheet_x1 [expr {$mim_y + $unit_half}]
     capbank::rect metal3 $sheet_x0 [expr {-$mim_y - $unit_half}] $sheet_x1 [expr {-$mim_y + $unit_half}]
 
-    # fixed MIMs at both ends, strips toward the array
-    set fixed_half_x [expr {$fixed_side / 2.0 + 0.93}]
-    set fixed_half_y [expr {$fixed_side / 2.0 + 0.2}]
-    set x_left [expr {$sheet_x0 - 1.5 - $fixed_half_x}]
+    # fixed MIMs at both ends, each bottom-plate strip facing the bus it belongs to
+    # A strip facing the array fed its whole plate through a 0.48 um strap (about 1 ohm).
+    # Turned a quarter, the strip and the plate each meet their bus over the full width.
+    set fixed_half_x [expr {$fixed_side / 2.0 + 0.2}]
+    set strap_x [expr {$fixed_side / 2.0 - 0.2}]
+    set x_left [expr {$sheet_x0 - 2.2 - $fixed_half_x}]
     set x_right [expr {15 * $pitch - $x_left}]
-    capbank::place fixed_p $x_left 0 0 sky130_fd_pr__cap_mim_m3_1 w $fixed_side l $fixed_side
-    capbank::place fixed_n $x_right 0 180 sky130_fd_pr__cap_mim_m3_1 w $fixed_side l $fixed_side
-    set plate_y [expr {$fixed_side / 2.0 - 0.5}]
-    set strip_y [expr {$fixed_half_y - 0.06}]
-    capbank::rect metal4 [expr {$x_left - 5}] $plate_y [expr {$x_left + 3}] 17.0
-    capbank::rect metal4 [expr {$x_left + $fixed_half_x - 0.5}] -17.0 [expr {$x_left + $fixed_half_x - 0.02}] [expr {-$strip_y + 0.1}]
-    capbank::rect metal4 [expr {$x_right - 3}] -17.0 [expr {$x_right + 5}] [expr {-$plate_y}]
-    capbank::rect metal4 [expr {$x_right - $fixed_half_x + 0.02}] [expr {$strip_y - 0.1}] [expr {$x_right - $fixed_half_x + 0.5}] 17.0
+    set strip_top [expr {$mim_y + $unit_half - 0.02}]
+    set bus_edge [expr {$strip_top - 0.4}]
+    capbank::place fixed_p $x_left 0 90 sky130_fd_pr__cap_mim_m3_1 w $fixed_side l $fixed_side
+    capbank::place fixed_n $x_right 0 270 sky130_fd_pr__cap_mim_m3_1 w $fixed_side l $fixed_side
+    foreach {x direction} [list $x_left 1 $x_right -1] {
+        set plate_edge [expr {($fixed_side / 2.0 - 0.66) * $direction}]
+        set strip_edge [expr {-($fixed_side / 2.0 + 0.45) * $direction}]
+        capbank::rect metal4 [expr {$x - $strap_x}] [expr {min($plate_edge, $bus_edge * $direction)}] \
+            [expr {$x + $strap_x}] [expr {max($plate_edge, $bus_edge * $direction)}]
+        capbank::rect metal4 [expr {$x - $strap_x}] [expr {min($strip_edge, -$bus_edge * $direction)}] \
+            [expr {$x + $strap_x}] [expr {max($strip_edge, -$bus_edge * $direction)}]
+    }
 
-    # tank buses over the bottom-plate strips
+    # tank buses on metal 4 and metal 5, labelled at the middle where the route lands
+    # The far fixed MIM sits 53 um from the label, and every ohm in its feed costs 27 uS.
     set west [expr {$x_left - $fixed_half_x}]
     set east [expr {$x_right + $fixed_half_x}]
-    set strip_top [expr {$mim_y + $unit_half - 0.02}]
-    capbank::rect metal4 $west [expr {$strip_top - 0.48}] $east [expr {$strip_top + 1.5}]
-    capbank::rect metal4 $west [expr {-$strip_top - 1.5}] $east [expr {-$strip_top + 0.48}]
-    capbank::pin tank_p metal4 $west [expr {$strip_top - 0.48}] [expr {$west + 2}] [expr {$strip_top + 1.5}]
-    capbank::pin tank_n metal4 $west [expr {-$strip_top - 1.5}] [expr {$west + 2}] [expr {-$strip_top + 0.48}]
+    set middle [expr {7.5 * $pitch}]
+    foreach {net side} {tank_p 1 tank_n -1} {
+        set inner [expr {($strip_top - 0.48) * $side}]
+        set outer [expr {($strip_top + 3.3) * $side}]
+        capbank::rect metal4 $west [expr {min($inner, $outer)}] $east [expr {max($inner, $outer)}]
+        set inner [expr {($strip_top - 0.6) * $side}]
+        set outer [expr {($strip_top + 8.0) * $side}]
+        capbank::rect metal5 $west [expr {min($inner, $outer)}] $east [expr {max($inner, $outer)}]
+        for {set x [expr {$west + 1.2}]} {$x < $east - 1.2} {set x [expr {$x + 2.0}]} {
+            foreach row {0.8 2.4} {
+                set y [expr {($strip_top + $row) * $side}]
+                capbank::rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+            }
+        }
+        set y [expr {($strip_top + 4.0) * $side}]
+        capbank::pin $net metal5 [expr {$middle - 1.0}] [expr {$y - 1.0}] [expr {$middle + 1.0}] [expr {$y + 1.0}]
+    }
 
     # routing rows under the array
     set bar_top -20.0
@@ -293,10 +327,10 @@ proc limqa_capbank_draw {outdir fixed_side} {
         capbank::via3 $x [expr {$y_tap + 0.55}]
         capbank::rect metal3 [expr {min($x, $x_top) - 0.2}] [expr {$y_tap - 0.19}] [expr {max($x, $x_top) + 0.2}] [expr {$y_tap + 0.75}]
         capbank::via2 $x_top $y_tap
-        capbank::rect metal4 [expr {$x - 0.15}] [expr {-$plate_top - 0.3}] [expr {$x + 0.15}] [expr {-3.7 - 0.35}]
-        capbank::via3 $x [expr {-3.7 - 0.55}]
-        capbank::rect metal3 [expr {min($x, $x_bottom) - 0.2}] [expr {-3.7 - 0.75}] [expr {max($x, $x_bottom) + 0.2}] [expr {-3.7 + 0.19}]
-        capbank::via2 $x_bottom -3.7
+        capbank::rect metal4 [expr {$x - 0.15}] [expr {-$plate_top - 0.3}] [expr {$x + 0.15}] [expr {-3.0 - 0.35}]
+        capbank::via3 $x [expr {-3.0 - 0.55}]
+        capbank::rect metal3 [expr {min($x, $x_bottom) - 0.2}] [expr {-3.0 - 0.75}] [expr {max($x, $x_bottom) + 0.2}] [expr {-3.0 + 0.19}]
+        capbank::via2 $x_bottom -3.0
         lappend xs_tap $x $x_top
     }
     capbank::line $y_tap $xs_tap

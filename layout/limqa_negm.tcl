@@ -1,6 +1,6 @@
 # LIMQA negative-gm cell, limqa_negm, from the kit's device generators
 
-# negative-gm cell: rows of kit nfets on straight m2 and m3 tracks, joined by m3 buses
+# rows of kit nfets on straight m2 and m3 tracks, joined by m3 buses
 set negm_pitch 0.7
 set negm_gap 0.3
 
@@ -13,166 +13,173 @@ proc negm_paint {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# via1 from a vertical m1 stub onto an m2 track; side pushes the pad away from a close neighbour
-proc negm_via1 {x y side} {
-    set inner 0.055
-    set outer 0.09
-    if {$side eq "left"} {
-        negm_paint m1 [expr {$x - 0.13 - $outer}] [expr {$y - 0.22}] [expr {$x + 0.13 + $inner}] [expr {$y + 0.22}]
-    } elseif {$side eq "right"} {
-        negm_paint m1 [expr {$x - 0.13 - $inner}] [expr {$y - 0.22}] [expr {$x + 0.13 + $outer}] [expr {$y + 0.22}]
-    } else {
-        negm_paint m1 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    }
-    negm_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# Every via has two cuts for current. They are stacked along the stub, which keeps the pad
+# as narrow as the stub, so it clears the stubs beside it.
+proc negm_via1 {x y} {
+    negm_paint m1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.32}]
+    negm_paint m2 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.32}]
+    negm_paint via1 [expr {$x - 0.13}] [expr {$y - 0.29}] [expr {$x + 0.13}] [expr {$y + 0.29}]
+}
+
+proc negm_via2 {x y} {
+    negm_paint m2 [expr {$x - 0.185}] [expr {$y - 0.34}] [expr {$x + 0.185}] [expr {$y + 0.34}]
+    negm_paint m3 [expr {$x - 0.165}] [expr {$y - 0.365}] [expr {$x + 0.165}] [expr {$y + 0.365}]
+    negm_paint via2 [expr {$x - 0.14}] [expr {$y - 0.34}] [expr {$x + 0.14}] [expr {$y + 0.34}]
 }
 
 # The tank nets run on m3, which sits higher over the substrate, so their stubs stack a via2
-proc negm_stub_via {net x y side} {
-    negm_via1 $x $y $side
+proc negm_stub_via {net x y} {
+    negm_via1 $x $y
     if {$net in {tank_p tank_n}} {
-        negm_paint m2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-        negm_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        negm_via2 $x $y
     }
 }
 
-# substrate tap column
-proc negm_tap {x y height} {
-    negm_paint psubdiff $x $y [expr {$x + 0.6}] [expr {$y + $height}]
-    negm_paint psc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.4}] [expr {$y + $height - 0.2}]
-    negm_paint li [expr {$x + 0.15}] [expr {$y + 0.1}] [expr {$x + 0.45}] [expr {$y + $height - 0.1}]
-    negm_paint mcon [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.4}] [expr {$y + $height - 0.2}]
-    negm_paint m1 [expr {$x + 0.14}] [expr {$y + 0.14}] [expr {$x + 0.46}] [expr {$y + $height - 0.14}]
+# substrate tap strip, a column in a row or a side of the ring
+proc negm_tap_box {x0 y0 x1 y1} {
+    negm_paint psubdiff $x0 $y0 $x1 $y1
+    negm_paint psc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    negm_paint li [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    negm_paint mcon [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    negm_paint m1 [expr {$x0 + 0.14}] [expr {$y0 + 0.14}] [expr {$x1 - 0.14}] [expr {$y1 - 0.14}]
 }
 
-# One row of devices on a common baseline, with source and drain tracks below and gate tracks
-# above. An item is {tap} or {w l source drain gate}. Each track goes into negm_tracks as
-# {net y first_stub last_stub}, and the row's top edge is returned.
-proc negm_row {name x y items} {
-    global negm_pitch negm_gap negm_tracks negm_count negm_right
+# One row of devices centred on a common line, with source and drain tracks below and gate
+# tracks above. An item is {tap} or {w l source drain gate}. Below and above list the tracks
+# from the bottom up ("-" keeps a place free), and left empty they take the row's own nets.
+# Wide maps a net to a taller track. Each track goes into negm_tracks as
+# {net y height first_stub last_stub}, the row's right edge into negm_row_right, and the
+# row's top edge is returned.
+proc negm_row {name x y items {below {}} {above {}} {wide {}}} {
+    global negm_pitch negm_gap negm_tracks negm_count negm_right negm_row_right
 
-    set below {}
-    set above {}
+    set own_below {}
+    set own_above {}
     set height 0.5
     foreach item $items {
         if {[llength $item] == 1} {
-            if {"vss" ni $below} { lappend below vss }
+            if {"vss" ni $own_below} { lappend own_below vss }
             continue
         }
         lassign $item w l source drain gate
         foreach net [list $source $drain] {
-            if {$net ni $below} { lappend below $net }
+            if {$net ni $own_below} { lappend own_below $net }
         }
-        if {$gate ni $above} { lappend above $gate }
+        if {$gate ni $own_above} { lappend own_above $gate }
         set height [expr {max($height, $w)}]
     }
+
     # a tank track sits nearest the devices, so the tank stubs stay short
-    set below [lsort -dictionary $below]
-    foreach net {tank_p tank_n} {
-        if {$net in $below} {
-            set below [concat [lsearch -all -inline -not -exact $below $net] $net]
-        }
-        if {$net in $above} {
-            set above [concat $net [lsearch -all -inline -not -exact $above $net]]
+    if {$below eq {}} {
+        set below [lsort -dictionary $own_below]
+        foreach net {tank_p tank_n} {
+            if {$net in $below} {
+                set below [concat [lsearch -all -inline -not -exact $below $net] $net]
+            }
         }
     }
+    if {$above eq {}} {
+        set above $own_above
+        foreach net {tank_p tank_n} {
+            if {$net in $above} {
+                set above [concat $net [lsearch -all -inline -not -exact $above $net]]
+            }
+        }
+    }
+
+    # a net missing from a given list gets a track of its own beyond the listed ones
+    foreach net $own_below {
+        if {$net ni $below} { lappend below $net }
+    }
+    foreach net $own_above {
+        if {$net ni $above} { lappend above $net }
+    }
+
+    # A wide track takes its stubs near its top edge, which leaves its lower part for the
+    # via2 array under the m3 strap laid over it.
     set track_y [dict create]
-    set k 0
+    set track_h [dict create]
+    set landing [dict create]
+    set edge [expr {$y + 0.15}]
     foreach net $below {
-        dict set track_y $net [expr {$y + 0.35 + $k*$negm_pitch}]
-        incr k
+        set h 0.4
+        if {[dict exists $wide $net]} { set h [dict get $wide $net] }
+        if {$net ne "-"} {
+            dict set track_y $net [expr {$edge + $h/2.0}]
+            dict set track_h $net $h
+            dict set landing $net [expr {$edge + $h/2.0 + max(0.0, $h/2.0 - 0.42)}]
+        }
+        set edge [expr {$edge + $h + $negm_pitch - 0.4}]
     }
-    set base [expr {$y + 0.35 + [llength $below]*$negm_pitch - 0.1}]
+    set base [expr {$edge - 0.3 + 0.4}]
     set top [expr {$base + 0.13 + $height + 0.52}]
     set gate_y [dict create]
     set k 0
     foreach net $above {
-        dict set gate_y $net [expr {$top + 0.3 + $k*$negm_pitch}]
+        if {$net ne "-"} {
+            dict set gate_y $net [expr {$top + 0.3 + $k*$negm_pitch}]
+        }
         incr k
     }
-    set left [dict create]
-    set right [dict create]
+    set first {}
+    set last {}
 
     # devices and taps, left to right
     set cursor $x
     foreach item $items {
         if {[llength $item] == 1} {
-            negm_tap $cursor [expr {$base + 0.13}] $height
+            negm_tap_box $cursor [expr {$base + 0.13}] [expr {$cursor + 0.6}] [expr {$base + 0.13 + $height}]
             set stub [expr {$cursor + 0.3}]
-            set track [dict get $track_y vss]
-            negm_paint m1 [expr {$stub - 0.115}] [expr {$track - 0.1}] [expr {$stub + 0.115}] [expr {$base + 0.4}]
-            negm_via1 $stub $track centre
-            if {![dict exists $left vss]} { dict set left vss $stub }
-            dict set right vss $stub
+            set track [dict get $landing vss]
+            negm_paint m1 [expr {$stub - 0.13}] $track [expr {$stub + 0.13}] [expr {$base + 0.4}]
+            negm_via1 $stub $track
+            if {$first eq {}} { set first $stub }
+            set last $stub
+            set negm_row_right [expr {$cursor + 0.6}]
             set cursor [expr {$cursor + 0.6 + 0.5}]
             continue
         }
         lassign $item w l source drain gate
+        set device_base [expr {$base + ($height - $w)/2.0}]
         incr negm_count
-        negm_box $cursor $base $cursor $base
+        negm_box $cursor $device_base $cursor $device_base
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_$negm_count w $w l $l nf 1 guard 0 \
             topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
 
-        set pads [list $source [expr {$cursor + 0.145}] left \
-                       $drain [expr {$cursor + 0.29 + $l + 0.145}] right]
-        foreach {net stub side} $pads {
-            set track [dict get $track_y $net]
-            negm_paint m1 [expr {$stub - 0.115}] [expr {$track - 0.1}] [expr {$stub + 0.115}] [expr {$base + 0.3}]
-            negm_stub_via $net $stub $track $side
-            if {![dict exists $left $net]} { dict set left $net $stub }
-            dict set right $net $stub
+        foreach {net stub} [list $source [expr {$cursor + 0.145}] $drain [expr {$cursor + 0.29 + $l + 0.145}]] {
+            set track [dict get $landing $net]
+            negm_paint m1 [expr {$stub - 0.13}] $track [expr {$stub + 0.13}] [expr {$device_base + 0.3}]
+            negm_stub_via $net $stub $track
+            if {$first eq {}} { set first $stub }
+            set last $stub
         }
 
         set stub [expr {$cursor + 0.29 + $l/2.0}]
-        set pad_top [expr {$base + 0.13 + $w + 0.39}]
+        set pad_top [expr {$device_base + 0.13 + $w + 0.39}]
         set track [dict get $gate_y $gate]
-        negm_paint m1 [expr {$stub - 0.115}] [expr {$pad_top - 0.1}] [expr {$stub + 0.115}] [expr {$track + 0.1}]
-        negm_stub_via $gate $stub $track centre
-        if {![dict exists $left "gate:$gate"]} { dict set left "gate:$gate" $stub }
-        dict set right "gate:$gate" $stub
+        negm_paint m1 [expr {$stub - 0.13}] [expr {$pad_top - 0.1}] [expr {$stub + 0.13}] $track
+        negm_stub_via $gate $stub $track
 
+        set negm_row_right [expr {$cursor + 0.58 + $l}]
         set cursor [expr {$cursor + 0.58 + $l + $negm_gap}]
     }
 
     set negm_right [expr {max($negm_right, $cursor)}]
     foreach net $below {
-        lappend negm_tracks [list $net [dict get $track_y $net] [dict get $left $net] [dict get $right $net]]
+        if {$net ne "-"} {
+            lappend negm_tracks [list $net [dict get $track_y $net] [dict get $track_h $net] $first $last]
+        }
     }
     foreach net $above {
-        lappend negm_tracks [list $net [dict get $gate_y $net] [dict get $left "gate:$net"] \
-            [dict get $right "gate:$net"]]
+        if {$net ne "-"} {
+            lappend negm_tracks [list $net [dict get $gate_y $net] 0.4 $first $last]
+        }
     }
     return [expr {$top + 0.3 + [llength $above]*$negm_pitch}]
 }
 
-# Common-centroid order of a grid: point-symmetric pairs of places, nearest the centre first
-proc negm_centroid_pairs {rows columns} {
-    set pairs {}
-    for {set r 0} {$r < $rows/2} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            set distance [expr {abs($r - ($rows - 1)/2.0) + abs($c - ($columns - 1)/2.0)}]
-            lappend pairs [list $distance $r $c [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
-        }
-    }
-    return [lsort -real -index 0 $pairs]
-}
-
-# slices placed on a grid, a pair of slices from the order for each pair of places
-proc negm_centroid_grid {rows columns order} {
-    set grid [dict create]
-    set k 0
-    foreach pair [negm_centroid_pairs $rows $columns] {
-        lassign $pair distance r c rm cm
-        lassign [lindex $order $k] first second
-        dict set grid $r,$c $first
-        dict set grid $rm,$cm $second
-        incr k
-    }
-    return $grid
-}
-
 proc limqa_negm_draw {outdir} {
-    global negm_tracks negm_count negm_right
+    global negm_tracks negm_count negm_right negm_row_right
     set negm_tracks {}
     set negm_count 0
     set negm_right 0
@@ -181,21 +188,23 @@ proc limqa_negm_draw {outdir} {
     select top cell
     snap internal
 
-    # slice of each pair of places, centre out; the odd place beside slice 0 takes a spare
-    set order {{0 spare} {1 1} {2 2} {2 2} {3 3} {3 3} {3 3} {3 3}
-               {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4}}
+    # Pair array, bottom unit row first. The top row is the bottom one turned through 180
+    # degrees, so every slice shares the array's centre, and x is the dummy opposite slice 0.
+    set pair_map {
+        {4 3 4 2 4 3 4 0 4 1 4 3 4 2 4 3}
+        {3 4 2 4 3 4 1 4 x 4 3 4 2 4 3 4}
+    }
 
-    # Pair array: 2 rows of 16 units, each unit's two devices stacked in one column. Every
-    # device row holds one side only (rows p n n p), so a row needs one tank track for its
-    # drains and one for its gates, and both sides share one centroid.
-    set grid [negm_centroid_grid 2 16 $order]
+    # Each unit stacks its two devices in one column and every device row holds one side
+    # (rows p n n p), so both sides share one centroid. Every row carries the same tracks,
+    # which keeps the row pitch even, and a dummy row lies beyond each edge row.
     set dummy {1 0.35 vss vss vss}
+    set commons {common0 common1 common2 common3 common4}
     set pair_rows {}
     foreach {unit_row side} {0 p 0 n 1 n 1 p} {
         set items [list tap $dummy]
-        for {set c 0} {$c < 16} {incr c} {
-            set slice [dict get $grid $unit_row,$c]
-            if {$slice eq "spare"} {
+        foreach slice [lindex $pair_map $unit_row] {
+            if {$slice eq "x"} {
                 lappend items $dummy
             } elseif {$side eq "p"} {
                 lappend items [list 1 0.35 common$slice tank_p tank_n]
@@ -204,31 +213,43 @@ proc limqa_negm_draw {outdir} {
             }
         }
         lappend items $dummy tap
-        lappend pair_rows $items
+        if {$side eq "p"} {
+            lappend pair_rows $items [concat vss $commons tank_p] {tank_n vss}
+        } else {
+            lappend pair_rows $items [concat vss $commons tank_n] {tank_p vss}
+        }
     }
+    set dummy_items [concat tap [lrepeat 18 $dummy] tap]
 
-    # tails: two rows of 16 places around the array, the reference diode beside slice 0;
-    # a tap at the middle keeps every device within the kit's 15 um of one
-    set tail_grid [negm_centroid_grid 2 16 {{0 diode} {1 1} {2 2} {2 2} {3 3} {3 3} {3 3} {3 3}
-                                            {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4} {4 4}}]
+    # Tail DAC, bottom row first: d is the reference diode beside slice 0, and x a dummy. The
+    # rows are point-symmetric about column 8 like the pair array. Inner taps keep every tail
+    # within the kit's 15 um of one, and they sit after columns 3 and 12 to keep the symmetry.
+    set tail_map {
+        {3 4 2 4 3 4 1 4 x x 4 3 4 2 4 3 4}
+        {4 3 4 2 4 3 4 0 d 4 1 4 3 4 2 4 3}
+    }
     set tail_dummy {4.48 1 vss vss vss}
     set tail_rows {}
-    for {set r 0} {$r < 2} {incr r} {
+    foreach row $tail_map {
         set items [list tap $tail_dummy]
-        for {set c 0} {$c < 16} {incr c} {
-            if {$c == 8} { lappend items tap }
-            set slice [dict get $tail_grid $r,$c]
-            if {$slice eq "diode"} {
+        set column 0
+        foreach slice $row {
+            if {$column == 4 || $column == 13} { lappend items tap }
+            if {$slice eq "d"} {
                 lappend items {2 1 vss ibias ibias}
+            } elseif {$slice eq "x"} {
+                lappend items $tail_dummy
             } else {
                 lappend items [list 4.48 1 vss sink$slice ibias]
             }
+            incr column
         }
         lappend items $tail_dummy tap
         lappend tail_rows $items
     }
+    set tail_below {vss sink0 sink1 sink2 sink3 sink4 ibias}
 
-    # cascodes and switches, one slice split into fingers of at most 4 um
+    # cascode fingers of at most 4 um and switch fingers of at most 4.6 um
     set cascode {{4 4} {4 3} {4 4} {4 2} {4 4} {4 3} {4 4} {2 1} {1 0}}
     set switch {{1.15 0} {2.3 1} {4.6 4} {4.6 3} {4.6 4} {4.6 2} {4.6 4} {4.6 3} {4.6 4}}
     set items [list tap]
@@ -245,40 +266,59 @@ proc limqa_negm_draw {outdir} {
     # rows bottom to top
     set y 0
     set y [negm_row switch 0 $y $items]
-    set y [negm_row tail 0 $y [lindex $tail_rows 1]]
-    foreach items $pair_rows {
-        set y [negm_row pair 0 $y $items]
+    foreach items $tail_rows {
+        set y [negm_row tail 0 $y $items $tail_below {ibias vss} {vss 2.0}]
     }
-    set y [negm_row tail 0 $y [lindex $tail_rows 0]]
+    set ring_bottom $y
+    set y [expr {$y + 0.8}]
+    set y [negm_row dummy 0 $y $dummy_items {vss} {vss -}]
+    foreach {items below above} $pair_rows {
+        set y [negm_row pair 0 $y $items $below $above]
+    }
+    set y [negm_row dummy 0 $y $dummy_items {- - - - - - vss} {vss}]
+    set ring_top [expr {$y + 0.6}]
 
-    # m3 buses: tank_p left of the array and tank_n right of it, both on the array's own
-    # m3 tracks, the rest right of the widest row on m2 tracks
-    set buses {tank_p tank_n common0 common1 common2 common3 common4 vss ibias
+    # guard ring round the pair array, on vss through the rows' end taps
+    set ring_right $negm_row_right
+    negm_tap_box 0 $ring_bottom 0.6 $ring_top
+    negm_tap_box [expr {$ring_right - 0.6}] $ring_bottom $ring_right $ring_top
+    negm_tap_box 0 $ring_bottom $ring_right [expr {$ring_bottom + 0.6}]
+    negm_tap_box 0 [expr {$ring_top - 0.6}] $ring_right $ring_top
+
+    # m3 buses: tank_p left of the array and tank_n right of its ring, both on the array's own
+    # m3 tracks, the rest right of the widest row on m2 tracks, vss nearest and wide. The
+    # tails' vss tracks carry an m3 strap on a via2 array into the vss bus, because their drop
+    # along the row sets each tail against the diode.
+    set buses {tank_p tank_n vss common0 common1 common2 common3 common4 ibias
                clamp0 clamp1 clamp2 clamp3 clamp4 sink0 sink1 sink2 sink3 sink4
                vdd tail0 tail1 tail2 tail3 tail4}
-    set array_right 0
-    foreach track $negm_tracks {
-        if {[lindex $track 0] eq "tank_n"} {
-            set array_right [expr {max($array_right, [lindex $track 3])}]
-        }
-    }
-    set bus_x [dict create tank_p -1.0 tank_n [expr {$array_right + 1.0}]]
-    set k 0
+    set bus_x [dict create tank_p -1.0 tank_n [expr {$ring_right + 1.0}]]
+    set bus_w [dict create tank_p 0.5 tank_n 0.5 vss 2.0]
+    set edge [expr {$negm_right + 0.5}]
     foreach net [lrange $buses 2 end] {
-        dict set bus_x $net [expr {$negm_right + 1.0 + $k*1.0}]
-        incr k
+        if {![dict exists $bus_w $net]} { dict set bus_w $net 0.5 }
+        set width [dict get $bus_w $net]
+        dict set bus_x $net [expr {$edge + $width/2.0}]
+        set edge [expr {$edge + $width + 0.5}]
     }
     set span [dict create]
+    set straps {}
     foreach track $negm_tracks {
-        lassign $track net ty first last
+        lassign $track net ty h first last
         set bx [dict get $bus_x $net]
         if {$net eq "tank_p"} {
             negm_paint m3 [expr {$bx - 0.25}] [expr {$ty - 0.2}] [expr {$last + 0.22}] [expr {$ty + 0.2}]
         } elseif {$net eq "tank_n"} {
             negm_paint m3 [expr {$first - 0.22}] [expr {$ty - 0.2}] [expr {$bx + 0.25}] [expr {$ty + 0.2}]
         } else {
-            negm_paint m2 [expr {$first - 0.25}] [expr {$ty - 0.2}] [expr {$bx + 0.3}] [expr {$ty + 0.2}]
-            negm_paint via2 [expr {$bx - 0.14}] [expr {$ty - 0.14}] [expr {$bx + 0.14}] [expr {$ty + 0.14}]
+            negm_paint m2 [expr {$first - 0.25}] [expr {$ty - $h/2.0}] [expr {$bx + 0.3}] [expr {$ty + $h/2.0}]
+            negm_via2 $bx $ty
+            if {$h > 1.0} {
+                lappend straps $ty
+                negm_paint m3 [expr {$first - 0.25}] [expr {$ty - $h/2.0}] $bx [expr {$ty + $h/2.0}]
+                negm_paint via2 [expr {$first - 0.1}] [expr {$ty - $h/2.0 + 0.06}] [expr {$last + 0.1}] \
+                    [expr {$ty - 0.06}]
+            }
         }
         if {[dict exists $span $net]} {
             lassign [dict get $span $net] low high
@@ -289,16 +329,21 @@ proc limqa_negm_draw {outdir} {
     }
     foreach net $buses {
         set bx [dict get $bus_x $net]
+        set half [expr {[dict get $bus_w $net]/2.0}]
         lassign [dict get $span $net] low high
-        negm_paint m3 [expr {$bx - 0.25}] [expr {$low - 0.3}] [expr {$bx + 0.25}] [expr {$high + 0.3}]
+        negm_paint m3 [expr {$bx - $half}] [expr {$low - 0.4}] [expr {$bx + $half}] [expr {$high + 0.4}]
     }
 
-    # ports on the buses, in the schematic's order
+    # ports on the buses, in the schematic's order, with vss midway between the tail straps
     set index 1
     foreach net {tank_p tank_n tail4 tail3 tail2 tail1 tail0 ibias vdd vss} {
         set bx [dict get $bus_x $net]
+        set half [expr {[dict get $bus_w $net]/2.0}]
         lassign [dict get $span $net] low high
-        negm_box [expr {$bx - 0.25}] $low [expr {$bx + 0.25}] [expr {$low + 0.3}]
+        if {$net eq "vss"} {
+            set low [expr {([lindex $straps 0] + [lindex $straps 1])/2.0 - 0.15}]
+        }
+        negm_box [expr {$bx - $half}] $low [expr {$bx + $half}] [expr {$low + 0.3}]
         label $net c metal3
         port make $index
         incr index

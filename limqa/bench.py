@@ -15,6 +15,9 @@ SWEEP = (800e6, 1060e6, 521)
 FIT_SPAN = 0.04
 # trapezoidal RF transients at 40 points a 915 MHz cycle or more
 MAX_STEP = "27p"
+# KLU in every AC and transient run of the core, whose bank comes with its resistance.
+# Never in .noise, which KLU breaks.
+SOLVER = ".option klu\n"
 
 # The core goes first in every deck, so every run of a bench draws the same mismatch.
 CORE = ("xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref "
@@ -73,7 +76,7 @@ def ac_body(setup, points, sweep=SWEEP):
             "vsup vdd 0 {vdd}\n"
             "vsrc_p src_drive_p 0 dc 0 ac 0.5\n"
             "vsrc_n src_drive_n 0 dc 0 ac 0.5 180\n" +
-            pin_sources(setup.vdd, first) +
+            pin_sources(setup.vdd, first) + SOLVER +
             ".control\n" + "\n".join(control) + "\n.endc\n")
 
 
@@ -239,7 +242,7 @@ def calibrate(setup, name, cap):
     body = (CORE + BOARD +
             "vsup vdd 0 {vdd}\n" +
             harness_lines() + source_lines() +
-            pin_sources(setup.vdd, levels) +
+            pin_sources(setup.vdd, levels) + SOLVER +
             ".option method=trap\n"
             ".control\n"
             "save v(tank_p) v(tank_n) v(det) v(burst_env) v(done) v(error) v(det_en) v(az)"

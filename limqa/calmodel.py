@@ -5,6 +5,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from limqa.measure import L_TANK
+
 CODES = 32
 SLICES = 5
 CLOCK_PERIOD = 100e-9
@@ -15,6 +17,9 @@ CALIBRATION_CYCLES = ZERO_CYCLES + TRIALS * TRIAL_CYCLES
 
 # The search samples det on the edge that closes the last wait cycle (burst is cycle 0).
 DECISION_CYCLE = 9
+# after two synchroniser cycles, the edge closing this phase decides the bit
+DECIDE_PHASE = DECISION_CYCLE + 2
+TAIL_OFF_PHASE = 12
 TRACE_CYCLES = 16
 
 THRESHOLD = 12e-3
@@ -32,6 +37,8 @@ DELAY_SPREAD = 0.2
 DRAWS = 8
 
 NO_CYCLE = 0xFFFF
+# cycles the old calibration runs on after start rises, while start crosses its synchroniser
+START_LAG = 2
 
 
 def _finite(name, value, positive=False):
@@ -139,6 +146,10 @@ class Tank:
     def gmn(self, code):
         return self.gnet[0] - self.gnet[code]
 
+    def q(self, code):
+        """Loaded Q of a code, w0 C / gnet with w0 from the code's own capacitance (negative when growing)."""
+        return math.sqrt(self.capacitance[code] / L_TANK) / self.gnet[code]
+
     def pole_onset(self):
         """Lowest code whose pole pair is in the right half plane, None if none."""
         for code in range(CODES):
@@ -191,6 +202,11 @@ def held_from_onset(onset):
     return onset - 2, False
 
 
+def held_from_search(largest_stable):
+    """Held code and error flag from c, the largest code the search found stable, as limqa_cal takes them."""
+    return held_from_onset(None if largest_stable == CODES - 1 else largest_stable + 1)
+
+
 @dataclass
 class Trial:
     """One tank, detector and burst, with the search's expected answers on it."""
@@ -222,6 +238,23 @@ class Trial:
     def search(self):
         return reference_search(self.decide)
 
+    def held(self):
+        """Held code and error flag that the search leaves."""
+        return held_from_search(self.search()[1])
+
+    def early_hold(self):
+        """True when the held code sits below the pole onset less two, a stable code having rung past the decision."""
+        code, error = self.held()
+        pole = self.tank.pole_onset()
+        return not error and not self.force and pole is not None and code < pole - 2
+
+
+def calibrate(point, cap):
+    """Held code, error flag and trial of the search on a model point at a capacitor code, nominal burst and detector."""
+    trial = Trial(Tank.from_point(point, cap), BURST_TUNED, Detector())
+    code, error = trial.held()
+    return code, error, trial
+
 
 @dataclass
 class Case:
@@ -232,6 +265,8 @@ class Case:
     mode_cycle: int = NO_CYCLE
     start_cycle: int = NO_CYCLE
     start_width: int = 1
+    reset_cycle: int = NO_CYCLE
+    point: str = None  # the model point a grid or mismatch case was drawn on
     seed: int = 1
     nominal: bool = False
     point_onset: int = None
@@ -243,7 +278,12 @@ class Case:
         trials, _ = self.trial.search()
         first = []
         if self.first is not None:
-            last_trial = min((self.start_cycle - ZERO_CYCLES) // TRIAL_CYCLES, TRIALS - 1)
+            if self.start_cycle != NO_CYCLE:
+                last_cycle = self.start_cycle + START_LAG
+            else:
+                last_cycle = self.reset_cycle
+            # a cut before the first burst leaves no trial (floor division gives -1)
+            last_trial = min((last_cycle - ZERO_CYCLES) // TRIAL_CYCLES, TRIALS - 1)
             first = self.first.search()[0][:last_trial + 1]
         return {"onset": onset, "code": code, "error": error, "trials": trials, "first": first}
 
@@ -258,9 +298,10 @@ def point_cases(label, point, rng):
     nominal = Tank.from_point(point, cap)
     onset = point.onset(cap)
     cases = [
-        Case(f"{label}_nominal", Trial(nominal, BURST_TUNED, Detector()), nominal=True, point_onset=onset),
-        Case(f"{label}_ringing", Trial(nominal, BURST_RANGE[1], Detector(THRESHOLD_RANGE[0]))),
-        Case(f"{label}_faint", Trial(nominal, BURST_RANGE[0], Detector(THRESHOLD_RANGE[1]))),
+        Case(f"{label}_nominal", Trial(nominal, BURST_TUNED, Detector()), nominal=True, point_onset=onset,
+             point=label),
+        Case(f"{label}_ringing", Trial(nominal, BURST_RANGE[1], Detector(THRESHOLD_RANGE[0])), point=label),
+        Case(f"{label}_faint", Trial(nominal, BURST_RANGE[0], Detector(THRESHOLD_RANGE[1])), point=label),
     ]
     for draw in range(DRAWS):
         sigma = [SLICE_SIGMA_UNIT / math.sqrt(2 ** bit) for bit in range(SLICES)]
@@ -270,7 +311,7 @@ def point_cases(label, point, rng):
         tuned = rng.uniform(BURST_TUNED, BURST_RANGE[1])
         a0 = burst_amplitude(rng.uniform(-DETUNE_EDGE, DETUNE_EDGE), tuned)
         tank = Tank.from_point(point, cap, factors)
-        cases.append(Case(f"{label}_draw{draw}", Trial(tank, a0, Detector(threshold, delay))))
+        cases.append(Case(f"{label}_draw{draw}", Trial(tank, a0, Detector(threshold, delay)), point=label))
     return cases
 
 
@@ -291,18 +332,45 @@ def error_cases(tank):
 
 
 def sequence_cases(tank):
-    """Mode changes and start pulses inside each trial, and a calibration begun in WIDE."""
+    """Mode changes, start pulses and resets inside the calibration, and a calibration begun in WIDE.
+
+    Each lands somewhere the logic does something: an auto-zero cycle, a burst, the edge
+    that samples det, the decision edge, the tail-off cycles, and the edge into HOLD.
+    """
     trial = Trial(tank, BURST_TUNED, Detector())
     other = Trial(tank.with_g0(sum(tank.slice_gmn) - tank.slice_gmn[0] / 2), BURST_TUNED, Detector())
+
+    def cycle(index, phase):
+        return ZERO_CYCLES + index * TRIAL_CYCLES + phase
+
     cases = [Case("wide_calibration", trial, mode=0)]
     for index in range(TRIALS):
-        base = ZERO_CYCLES + index * TRIAL_CYCLES
-        cases.append(Case(f"mode_trial{index}", trial, mode_cycle=base + 3 + index))
-        cases.append(Case(f"start_trial{index}", trial, first=other, start_cycle=base + 1 + 2 * index))
-    last_tail_off = ZERO_CYCLES + (TRIALS - 1) * TRIAL_CYCLES + 12
-    cases.append(Case("start_tail_off", trial, first=other, start_cycle=last_tail_off))
+        cases.append(Case(f"mode_trial{index}", trial, mode_cycle=cycle(index, 3 + index)))
+        cases.append(Case(f"start_trial{index}", trial, first=other, start_cycle=cycle(index, 1 + 2 * index)))
+
+    # mode, cycle by cycle where it may change
+    for name, at in (("zero0", 0), ("zero1", 1), ("sample1", cycle(1, DECISION_CYCLE)),
+                     ("decide2", cycle(2, DECIDE_PHASE)), ("tail_off3", cycle(3, TAIL_OFF_PHASE)),
+                     ("last4", cycle(4, TRIAL_CYCLES - 1))):
+        cases.append(Case(f"mode_{name}", trial, mode_cycle=at))
+
+    # start rises in the named cycle, and the restart lands START_LAG cycles later
+    # (-1 is the cycle in which reset is released)
+    for name, at in (("reset_release", -1), ("zero0", 0), ("zero1", 1),
+                     ("sample1", cycle(1, DECISION_CYCLE)), ("decide2", cycle(2, DECIDE_PHASE)),
+                     ("before_tail_off0", cycle(0, TAIL_OFF_PHASE - START_LAG)),
+                     ("tail_off3", cycle(3, TAIL_OFF_PHASE)), ("tail_off_last0", cycle(0, TRIAL_CYCLES - 1)),
+                     ("into_hold", cycle(4, TRIAL_CYCLES - 1 - START_LAG)),
+                     ("tail_off", cycle(4, TAIL_OFF_PHASE))):
+        cases.append(Case(f"start_{name}", trial, first=other, start_cycle=at))
     cases.append(Case("start_after_done", trial, first=other, start_cycle=CALIBRATION_CYCLES + 2,
                       start_width=2))
+
+    # reset in the middle of a calibration
+    for name, at in (("zero0", 0), ("zero1", 1), ("burst0", cycle(0, 0)), ("wait1", cycle(1, 5)),
+                     ("sample2", cycle(2, DECISION_CYCLE)), ("decide3", cycle(3, DECIDE_PHASE)),
+                     ("tail_off4", cycle(4, TAIL_OFF_PHASE)), ("last4", cycle(4, TRIAL_CYCLES - 1))):
+        cases.append(Case(f"reset_{name}", trial, first=other, reset_cycle=at))
     return cases
 
 

@@ -27,10 +27,14 @@ class SimError(RuntimeError):
 
 
 def cell_file(cell):
-    """A leaf cell's netlist outside signoff: its extraction once drawn and extracted."""
-    extracted = EXTRACTED / f"{cell}.spice"
-    if cell in DRAWN_CELLS and extracted.exists():
-        return extracted
+    """A leaf cell's netlist outside signoff: its extraction once drawn and extracted.
+
+    The bank comes as signoff's long benches take it, with its resistance on the RF nets only.
+    """
+    for name in (f"{cell}_rf.spice", f"{cell}.spice"):
+        extracted = EXTRACTED / name
+        if cell in DRAWN_CELLS and extracted.exists():
+            return extracted
     return ROOT / "cells" / f"{cell}.spice"
 
 
@@ -59,7 +63,7 @@ class Setup:
                 self.cell_files = [ROOT / "cells" / f"{cell}.spice" for cell in LEAF_CELLS]
             else:
                 self.cell_files = [cell_file(cell) for cell in LEAF_CELLS]
-            drawn = [path.stem for path in self.cell_files if path.parent == EXTRACTED]
+            drawn = [path.stem.removesuffix("_rf") for path in self.cell_files if path.parent == EXTRACTED]
             self.view = (f"{' and '.join(drawn)} extracted, the rest schematic" if drawn
                          else "schematic core")
         self.cells = "".join(f".include {path}\n" for path in self.cell_files)

@@ -121,6 +121,39 @@ def test_held_from_onset(onset, held):
     assert calmodel.held_from_onset(onset) == held
 
 
+@pytest.mark.parametrize("largest_stable, held", [(31, (0, True)), (30, (29, False)), (4, (3, False)),
+                                                  (2, (1, False)), (1, (0, True)), (0, (0, True))])
+def test_held_from_search(largest_stable, held):
+    assert calmodel.held_from_search(largest_stable) == held
+
+
+def test_ringing_stable_code_holds_early():
+    ringing = Trial(tank(4 * LSB + 3e-6), 40e-3, Detector())
+    assert ringing.held() == (2, False)
+    assert ringing.early_hold()
+    quiet = Trial(tank(4 * LSB + 20e-6), 40e-3, Detector())
+    assert quiet.held() == (3, False)
+    assert not quiet.early_hold()
+
+
+def test_stuck_or_failed_search_is_no_early_hold():
+    assert not Trial(tank(4 * LSB + 3e-6), 40e-3, Detector(), force=2).early_hold()
+    assert not Trial(tank(LSB + 3e-6), 40e-3, Detector()).early_hold()
+
+
+def test_q_of_a_code():
+    # w0 C = 6.44 mS at 1.12 pF and 27 nH
+    stable = tank(260e-6)
+    assert stable.q(0) == pytest.approx(6.4406e-3 / 260e-6, rel=1e-4)
+    assert stable.q(4) == pytest.approx(6.4406e-3 / (260e-6 - 4 * LSB), rel=1e-4)
+    assert stable.q(5) < 0
+
+
+def test_calibrate_a_point():
+    assert calmodel.calibrate(Point(g0=4 * LSB + 3e-6), 7)[:2] == (2, False)
+    assert calmodel.calibrate(Point(g0=4 * LSB + 20e-6), 7)[:2] == (3, False)
+
+
 def test_stuck_detector():
     assert Trial(tank(260e-6), 40e-3, Detector(), force=2).onset() == 0
     assert Trial(tank(260e-6), 40e-3, Detector(), force=1).onset() is None
@@ -168,6 +201,53 @@ def test_start_case_expects_interrupted_trials():
     cases = {case.name: case for case in calmodel.build_cases(points(), 3)}
     assert cases["start_trial2"].expected()["first"] == [16, 24, 28]
     assert cases["start_after_done"].expected()["first"] == [16, 24, 28, 30, 31]
+
+
+def test_interrupted_cases_expect_the_trials_seen_before():
+    cases = {case.name: case for case in calmodel.build_cases(points(), 3)}
+    expected = {
+        "start_reset_release": [],          # restart lands on the second auto-zero cycle
+        "start_zero1": [16],                 # the first burst goes out before the restart
+        "start_decide2": [16, 24, 28],
+        "start_into_hold": [16, 24, 28, 30, 31],
+        "reset_zero1": [],
+        "reset_burst0": [16],
+        "reset_decide3": [16, 24, 28, 30],
+        "reset_last4": [16, 24, 28, 30, 31],
+    }
+    for name, first in expected.items():
+        assert cases[name].expected()["first"] == first, name
+        assert cases[name].expected()["trials"] == [16, 8, 4, 6, 5], name
+
+
+def test_sequence_cases_reach_every_phase_that_acts():
+    cases = calmodel.sequence_cases(tank(260e-6))
+    names = [case.name for case in cases]
+    assert len(names) == len(set(names))
+
+    def landed(cycles):
+        """Auto-zero cycles by number, trial cycles by phase."""
+        return {("zero", at) if at < calmodel.ZERO_CYCLES else
+                ("phase", (at - calmodel.ZERO_CYCLES) % calmodel.TRIAL_CYCLES)
+                for at in cycles if at < calmodel.CALIBRATION_CYCLES}
+
+    acting = {("phase", calmodel.DECISION_CYCLE), ("phase", calmodel.DECIDE_PHASE),
+              ("phase", calmodel.TAIL_OFF_PHASE), ("phase", calmodel.TRIAL_CYCLES - 1)}
+    modes = landed(case.mode_cycle for case in cases)
+    resets = landed(case.reset_cycle for case in cases)
+    starts = landed(case.start_cycle for case in cases if case.start_cycle >= 0)
+    restarts = landed(case.start_cycle + calmodel.START_LAG for case in cases)
+    assert acting | {("zero", 0), ("zero", 1)} <= modes
+    assert acting | {("zero", 0), ("zero", 1), ("phase", 0)} <= resets
+    assert acting | {("zero", 0), ("zero", 1)} <= starts
+    assert acting | {("zero", 1)} <= restarts
+
+
+def test_grid_cases_name_their_point():
+    cases = calmodel.build_cases(points(), 3)
+    on_grid = [case for case in cases if case.point is not None]
+    assert len(on_grid) == 27 * (3 + calmodel.DRAWS)
+    assert all(case.name.startswith(case.point) for case in on_grid)
 
 
 def test_nominal_case_keeps_the_point_onset():

@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -73,3 +74,58 @@ def test_missing_column_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+# what a fresh clone is told
+
+def test_missing_run_names_the_command_first(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make signoff"):
+        datasheet.require_run(tmp_path / "signoff")
+
+
+def test_run_missing_one_file_fails(tmp_path):
+    for config in datasheet.CONFIGS:
+        (tmp_path / config / "spec").mkdir(parents=True)
+        (tmp_path / config / "spec" / "values.csv").write_text(CASE.read_text())
+        (tmp_path / config / "report.json").write_text("{}")
+    datasheet.require_run(tmp_path)
+    (tmp_path / "limqa_negm" / "report.json").unlink()
+    assert datasheet.missing_inputs(tmp_path) == [tmp_path / "limqa_negm" / "report.json"]
+    with pytest.raises(datasheet.DatasheetError, match="limqa_negm"):
+        datasheet.Run(tmp_path)
+
+
+def test_missing_values_name_the_command(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make signoff"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# rows that share a description
+
+def test_system_rows_say_which_is_the_typical_corner_proof():
+    rows = {row["name"]: row for row in datasheet.read_rows("limqa")}
+    texts = dict(zip(rows, datasheet.figure_texts(list(rows.values()))))
+    assert "typical-corner proof, at tt alone" in texts["system_tt"]
+    assert "at every corner" in texts["system_all"]
+    assert texts["system_tt"] != texts["system_all"]
+    # a row with a description of its own keeps it as it is
+    assert texts["narrow_gain"] == datasheet.figure_text(rows["narrow_gain"])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_shared_description_either_order(order):
+    rows = [{"name": "a_tt", "about": "gain", "corners": ["tt"], "unit": "dB"},
+            {"name": "a_all", "about": "gain", "unit": "dB"}]
+    rows = [rows[k] for k in order]
+    texts = dict(zip((row["name"] for row in rows), datasheet.figure_texts(rows)))
+    assert texts == {"a_tt": "gain, typical-corner proof, at tt alone (dB)", "a_all": "gain, at every corner (dB)"}
+
+
+def test_make_datasheet_in_a_fresh_clone_says_what_to_run(tmp_path):
+    # an empty folder stands for a clone with no build/, so nothing may be installed or drawn first
+    result = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "datasheet"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "Run make signoff first" in result.stderr
+    assert "pip" not in result.stdout + result.stderr
+    assert not (tmp_path / "build").exists()

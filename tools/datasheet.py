@@ -87,13 +87,32 @@ class DatasheetError(RuntimeError):
     """An input that a section of the datasheet needs is missing or garbled."""
 
 
+SIGNOFF_FIRST = ("run `make signoff` first (signoff run on every configuration in signoff/, "
+                 "about 25 minutes on 8 cores), which leaves build/signoff/NAME/spec/values.csv and "
+                 "build/signoff/NAME/report.json for the datasheet to read")
+
+
+def missing_inputs(folder):
+    """The signoff results a datasheet reads that the run folder lacks."""
+    folder = Path(folder)
+    wanted = [folder / config / part for config in CONFIGS for part in ("spec/values.csv", "report.json")]
+    return [path for path in wanted if not path.is_file()]
+
+
+def require_run(folder):
+    missing = missing_inputs(folder)
+    if missing:
+        shown = ", ".join(str(path) for path in missing[:2]) + (" and more" if len(missing) > 2 else "")
+        raise DatasheetError(f"no signoff results ({shown} missing): {SIGNOFF_FIRST}")
+
+
 # signoff results
 
 def read_values(path):
     """Rows of a signoff values.csv as {row: [(where, value, unit)]}, in file order."""
     path = Path(path)
     if not path.exists():
-        raise DatasheetError(f"{path} is missing")
+        raise DatasheetError(f"{path} is missing: {SIGNOFF_FIRST}")
     with open(path, newline="") as handle:
         lines = list(csv.reader(handle))
     if not lines:
@@ -163,7 +182,7 @@ def range_text(values):
 def read_report(path):
     path = Path(path)
     if not path.exists():
-        raise DatasheetError(f"{path} is missing")
+        raise DatasheetError(f"{path} is missing: {SIGNOFF_FIRST}")
     try:
         report = json.loads(path.read_text())
         items = report["checks"]["spec"]["items"]
@@ -259,8 +278,29 @@ def row_status(row, report, table, measured):
     return f"{word} (stretch)" if row.get("stretch") else word
 
 
-def figure_text(row):
+def scope_text(row):
+    """Where a row holds, to tell apart rows that share a description."""
+    corners = row.get("corners")
+    if row.get("samples"):
+        return f"over {row['samples']} mismatch samples at tt"
+    if corners == ["tt"]:
+        return "typical-corner proof, at tt alone"
+    if corners:
+        return f"at {' and '.join(corners)} only"
+    return "at every corner"
+
+
+def figure_texts(rows):
+    """Figure column of each row, in order."""
+    abouts = [row.get("about", row["name"]) for row in rows]
+    return [figure_text(row, abouts.count(about) > 1) for row, about in zip(rows, abouts)]
+
+
+def figure_text(row, shared=False):
+    """The row's description and unit; a row sharing its description with another also says where it holds."""
     text = row.get("about", row["name"])
+    if shared:
+        text = f"{text}, {scope_text(row)}"
     unit = row.get("unit")
     return f"{text} ({UNITS.get(unit, unit)})" if unit else text
 
@@ -270,8 +310,7 @@ class Run:
 
     def __init__(self, folder):
         self.folder = Path(folder)
-        if not self.folder.is_dir():
-            raise DatasheetError(f"no signoff run in {self.folder}")
+        require_run(self.folder)
         self.values, self.reports, self.tables = {}, {}, {}
         for config in CONFIGS:
             spec = self.folder / config / "spec"
@@ -286,7 +325,8 @@ class Run:
         """One line per row: figure, view, limit, tt, ss, ff, status."""
         lines = []
         for config in CONFIGS:
-            for row in read_rows(config):
+            rows = read_rows(config)
+            for row, text in zip(rows, figure_texts(rows)):
                 values = self.row_values(config, row["name"])
                 cells = []
                 for corner in CORNERS:
@@ -297,7 +337,7 @@ class Run:
                     else:
                         cells.append("")
                 status = row_status(row, self.reports[config], self.tables[config], bool(values))
-                lines.append([figure_text(row), row_view(row), limit_text(row), *cells, status])
+                lines.append([text, row_view(row), limit_text(row), *cells, status])
         return lines
 
     def bench_folder(self, bench_name, corner):
@@ -812,6 +852,7 @@ def main():
     parser.add_argument("--run", help="name of the run, for the captions")
     args = parser.parse_args()
 
+    require_run(args.signoff)
     run = Run(args.signoff)
     run_name = args.run or default_run_name(args.signoff)
     for picture in ("limqa_negm-layout.png", "limqa_capbank-layout.png"):

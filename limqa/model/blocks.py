@@ -63,13 +63,17 @@ lgn_p vdd gn_tank_p 1
 lgn_n vdd gn_tank_n 1
 rgn_load gn_tank_p gn_tank_n 100 noisy=0
 
-* buffer gain and input admittance, open outputs
+* buffer gain and input admittance, outputs on the mixer input and wiring as in the core
 xref_bf iref_bf vdd 0 limqa_reference
 xbias_bf iref_bf idle_bf1 ib_bf idle_bf2 idle_bf3 vdd 0 limqa_bias
 lbf_p vdd bf_in_p 1
 lbf_n vdd bf_in_n 1
 ibf bf_in_n bf_in_p dc 0 ac 1
 xbf bf_in_p bf_in_n bf_out_p bf_out_n ib_bf vdd 0 limqa_buffer
+xbf_mix_p bf_out_p 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+xbf_mix_n bf_out_n 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+cbf_wire_p bf_out_p 0 20f
+cbf_wire_n bf_out_n 0 20f
 
 * buffer output admittance, inputs grounded for AC
 xref_bo iref_bo vdd 0 limqa_reference
@@ -81,6 +85,15 @@ cbo_n bo_in_n 0 10n
 ibo bo_out_n bo_out_p dc 0 ac 1
 xbo bo_in_p bo_in_n bo_out_p bo_out_n ib_bo vdd 0 limqa_buffer
 
+* detector input, tank nets at vdd, det_en and az low as in the NARROW hold
+xref_dt iref_dt vdd 0 limqa_reference
+xbias_dt iref_dt idle_dt1 idle_dt2 idle_dt3 ib_dt vdd 0 limqa_bias
+ldt_p vdd dt_p 1
+ldt_n vdd dt_n 1
+idt dt_n dt_p dc 0 ac 1
+xdt dt_p dt_n 0 0 dt_det ib_dt vdd 0 limqa_detector
+cdt_det dt_det 0 5f
+
 * mixer input and the core's wiring on the outputs
 xmix_p mix_p 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 xmix_n mix_n 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -89,7 +102,11 @@ cmix_wire_n mix_n 0 20f
 rmix_p mix_p 0 1g
 rmix_n mix_n 0 1g
 imix mix_n mix_p dc 0 ac 1
-""" + idle_loads("gm", "go", "gn", "bf", "bo")
+
+* the board's coil, centre tap on vdd
+xcl cl_p cl_n vdd limqa_coil
+icl cl_n cl_p dc 0 ac 1
+""" + idle_loads("gm", "go", "gn", "bf", "bo", "dt")
 
 CODE_FIXTURES = """\
 .include $ROOT/benches/lib/reference.spice
@@ -130,7 +147,9 @@ SWEEP_VECTORS = {
     "a_buffer": "(v(bf_out_p)-v(bf_out_n))/(v(bf_in_p)-v(bf_in_n))",
     "y_in_buffer": "1/(v(bf_in_p)-v(bf_in_n))",
     "y_out_buffer": "1/(v(bo_out_p)-v(bo_out_n))",
+    "y_detector": "1/(v(dt_p)-v(dt_n))",
     "y_load": "1/(v(mix_p)-v(mix_n))",
+    "y_coil": "1/(v(cl_p)-v(cl_n))",
 }
 
 
@@ -146,10 +165,12 @@ class BlockData:
     y_in_gain: np.ndarray
     y_out_gain: np.ndarray
     match: np.ndarray         # gate voltage per volt of source EMF, gain stage loading the match
-    a_buffer: np.ndarray      # open-circuit voltage gain
-    y_in_buffer: np.ndarray
+    a_buffer: np.ndarray      # voltage gain into the mixer input and wiring
+    y_in_buffer: np.ndarray   # with that load on the outputs
     y_out_buffer: np.ndarray
+    y_detector: np.ndarray    # detector input at the core's bias, det_en and az low
     y_load: np.ndarray        # mixer input and output wiring
+    y_coil: np.ndarray        # the board's coil
     y_negm: np.ndarray        # slices at 915 MHz, tail codes 0 to 31, summed from single bits
     y_bank: np.ndarray        # bank at 915 MHz, capacitor codes 0 to 15, summed from single bits
     noise_gain: np.ndarray    # current density into the tank from the gain stage and its source, A/rtHz
@@ -181,7 +202,7 @@ def code_alters(prefix, code, width, vdd):
 
 
 def sweep_body(vdd, name):
-    """Core, gain stage, buffer and load over the sweep, and the gain stage's noise."""
+    """Core, gain stage, buffer, detector, load and coil over the sweep, and the gain stage's noise."""
     start, stop, count = SWEEP
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op",
                f"ac lin {count} {start} {stop}"]
@@ -253,6 +274,9 @@ def simulate(setup, vdd, temp):
 
 def read(folder, name, vdd, temp):
     sweep = read_table(folder / f"{name}_sweep.dat")
+    missing = [vector for vector in SWEEP_VECTORS if vector not in sweep]
+    if missing:
+        raise SimError(f"{name}_sweep.dat lacks {', '.join(missing)}")
     noise = read_table(folder / f"{name}_noise.dat")
     freq = sweep["frequency"].real
     if not np.allclose(noise["frequency"].real, freq):
@@ -279,6 +303,7 @@ def read(folder, name, vdd, temp):
         y_core=sweep["y_core"], gm=sweep["gm"], y_in_gain=sweep["y_in_gain"],
         y_out_gain=sweep["y_out_gain"], match=sweep["match"], a_buffer=sweep["a_buffer"],
         y_in_buffer=sweep["y_in_buffer"], y_out_buffer=sweep["y_out_buffer"], y_load=sweep["y_load"],
+        y_detector=sweep["y_detector"], y_coil=sweep["y_coil"],
         y_negm=y_negm, y_bank=y_bank,
         noise_gain=noise["noise_total"].real * to_current,
         noise_source=noise["noise_source"].real * to_current,

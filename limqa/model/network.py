@@ -1,16 +1,11 @@
 """The signal path as scikit-rf two-ports, differential voltages and currents, 100 ohm reference."""
 
-import math
-
 import numpy as np
 import skrf as rf
 
 Z_REFERENCE = 100.0
+# the source of the benches' match measurement
 SOURCE_OHMS = 100.0
-# off-chip L match of the benches: 2 pF in series with each input, 35 nH with 5.1 ohm across the gates
-MATCH_SERIES_F = 2.0e-12
-MATCH_SHUNT_H = 35e-9
-MATCH_SHUNT_OHMS = 5.1
 
 
 def frequency(f):
@@ -36,15 +31,6 @@ def shunt(f, y, name):
     return from_abcd(f, one, 0 * one, y * one, one, name)
 
 
-def match(f):
-    w = 2 * math.pi * np.asarray(f, dtype=float)
-    series = 2 / (1j * w * MATCH_SERIES_F)
-    across = 1 / (MATCH_SHUNT_OHMS + 1j * w * MATCH_SHUNT_H)
-    one = np.ones(np.size(f))
-    return (from_abcd(f, one, series * one, 0 * one, one, "match series") **
-            shunt(f, across, "match shunt"))
-
-
 def gain_stage(point, f):
     """A transconductor: input admittance, gm into the tank, output admittance, no feedback."""
     return from_y(f, point.interpolate("y_in_gain", f), 0.0, -point.interpolate("gm", f),
@@ -52,9 +38,10 @@ def gain_stage(point, f):
 
 
 def buffer(point, f):
+    """Input admittance and gain as measured into the mixer, so the same load gives the same gain back."""
     y_out = point.interpolate("y_out_buffer", f)
-    return from_y(f, point.interpolate("y_in_buffer", f), 0.0, -point.interpolate("a_buffer", f) * y_out,
-                  y_out, "buffer")
+    y21 = -point.interpolate("a_buffer", f) * (y_out + point.interpolate("y_load", f))
+    return from_y(f, point.interpolate("y_in_buffer", f), 0.0, y21, y_out, "buffer")
 
 
 def tank(point, tail, cap, f):
@@ -81,17 +68,9 @@ def pins_to_output(point, tail, cap, f):
     return open_voltage_gain(core(point, tail, cap, f) ** load(point, f))
 
 
-def source_to_gates(point, f, source_ohms=SOURCE_OHMS):
-    """Gate voltage per volt of source EMF, through the source resistance and the match.
-
-    The match's ABCD gives v1 = A v2 + B i2 and i1 = C v2 + D i2, with i2 = y_gates v2 into
-    the gain stage, so v2 / emf = 1 / (A + B y + Rs (C + D y)).
-    """
-    front = match(f).a
-    y_gates = point.interpolate("y_in_gain", f)
-    v1_per_v2 = front[:, 0, 0] + front[:, 0, 1] * y_gates
-    i1_per_v2 = front[:, 1, 0] + front[:, 1, 1] * y_gates
-    return 1 / (v1_per_v2 + source_ohms * i1_per_v2)
+def source_to_gates(point, f):
+    """Gate voltage per volt of EMF from the 100 ohm source, through the benches' own match into the gain stage."""
+    return point.interpolate("match", f)
 
 
 def write_touchstone(point, tail, cap, path, f=None):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from limqa import kit, measure
+from limqa import calmodel, kit, measure
 from limqa.model import SUPPLIES, TEMPERATURES, Model, network
 from limqa.model.tank import CAP_CODES, TAIL_CODES
 from limqa.spice import ROOT, SimError
@@ -21,7 +21,9 @@ def show_blocks(point, cap):
     print(f"buffer gain {buffer:.3f} into the mixer input")
     print(f"slices' step {steps.min():.2f} to {steps.max():.2f} uS over codes 0 to 16")
     print(f"bank step {bank.min():.2f} to {bank.max():.2f} % of 1.12 pF")
-    print(f"rest of the tank (detector, wiring) {point.g_rest * 1e6:.2f} uS, {point.c_rest * 1e15:.2f} fF, "
+    detector = point.detector()
+    print(f"detector input {detector.real * 1e6:.2f} uS, {detector.imag / w * 1e15:.2f} fF")
+    print(f"rest of the tank (wiring) {point.g_rest * 1e6:.2f} uS, {point.c_rest * 1e15:.2f} fF, "
           f"fit within {point.rest_error * 1e6:.2f} uS")
     print(f"g0 at capacitor code {cap}: {point.g0(cap) * 1e6:.1f} uS")
 
@@ -39,7 +41,7 @@ def show_grid(model, cap):
         for temp in model.temperatures:
             point = model.at(vdd, temp)
             onset = point.onset(cap)
-            held = None if onset is None else max(onset - 2, 0)
+            held = None if onset is None else calmodel.calibrate(point, cap)[0]
             q = "" if held is None else f"{point.q(held, cap):7.1f}"
             print(f"{vdd:5.2f} {temp:5.0f} {str(onset):>5} {str(held):>4} {q}")
 

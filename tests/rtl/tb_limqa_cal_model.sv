@@ -6,7 +6,7 @@ module tb_limqa_cal_model;
   localparam int MaxCases = 4096;
   localparam int MaxTanks = 8192;
   localparam int Codes = 32;
-  localparam int Fields = 8;
+  localparam int Fields = 9;
   localparam int TraceCycles = 16;
   localparam int CalCycles = 72;
   localparam int TrialCycles = 14;
@@ -75,6 +75,8 @@ module tb_limqa_cal_model;
   int k = 0;
   bit interrupted = 1'b0;
   logic [4:0] trial_tail = 5'd0;
+  logic [4:0] hold_code = 5'd0;
+  logic hold_error = 1'b0;
   int first_seen[Trials];
   int trials_seen[Trials];
 
@@ -82,11 +84,19 @@ module tb_limqa_cal_model;
     $display("CHECK %0d %0d %s", case_index, k, what);
   endtask
 
+  // Cycle k of a calibration is checked on the falling edge inside it, k = 0 being the
+  // first auto-zero cycle. No code or error is shown before done, and both hold after it.
   task automatic check_cycle();
     logic [4:0] want_tail;
     bit want_burst, want_az;
     int index, phase;
     if (k >= CalCycles) begin
+      if (k == CalCycles) begin
+        hold_code  = code;
+        hold_error = error;
+      end else if (code !== hold_code || error !== hold_error) begin
+        flag($sformatf("code %0d error %b moved after done from %0d %b", code, error, hold_code, hold_error));
+      end
       if (done !== 1'b1) flag("done low after the calibration");
       if (det_en !== 1'b0 || az !== 1'b0 || burst !== 1'b0) flag("det_en, az or burst high after done");
       if (tail !== (mode ? code : 5'd0)) flag($sformatf("tail %0d in mode %b with code %0d", tail, mode, code));
@@ -113,10 +123,30 @@ module tb_limqa_cal_model;
     if (det_en !== 1'b1) flag("det_en low during the calibration");
     if (done !== 1'b0) flag("done high during the calibration");
     if (tail !== want_tail) flag($sformatf("tail %0d, the trial drives %0d", tail, want_tail));
+    if (error !== 1'b0) flag("error high during the calibration");
+    if (code !== 5'd0) flag($sformatf("code %0d during the calibration", code));
+  endtask
+
+  task automatic next_cycle();
+    @(negedge clk);
+    k++;
+    check_cycle();
+  endtask
+
+  // Reset held for two cycles and released on a falling edge, which is cycle -1 of the
+  // calibration that follows.
+  task automatic apply_reset();
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    seen_reset = 1'b1;
+    if (tail !== 0 || burst !== 0 || det_en !== 0 || az !== 0 || done !== 0 || error !== 0 || code !== 0)
+      flag("outputs not cleared in reset");
+    rst_n = 1'b1;
+    k = -1;
   endtask
 
   task automatic run_case(int index);
-    int first_tank, final_tank, mode_cycle, start_cycle, start_width;
+    int first_tank, final_tank, mode_cycle, start_cycle, start_width, reset_cycle;
     int tail_in[2];
     logic [4:0] held;
     logic held_error, held_done;
@@ -130,42 +160,37 @@ module tb_limqa_cal_model;
     start_cycle = controls[index*Fields+5];
     start_width = controls[index*Fields+6];
     noise_seed  = controls[index*Fields+7];
+    reset_cycle = controls[index*Fields+8];
     foreach (first_seen[n]) first_seen[n] = NotSeen;
     foreach (trials_seen[n]) trials_seen[n] = NotSeen;
-    tank  = (start_cycle != NoCycle) ? first_tank : final_tank;
+    interrupted = (start_cycle != NoCycle || reset_cycle != NoCycle);
+    tank  = interrupted ? first_tank : final_tank;
     start = 1'b0;
 
-    // reset
     @(negedge clk);
-    rst_n = 1'b0;
     k = -1;
-    repeat (2) @(negedge clk);
-    seen_reset = 1'b1;
-    if (tail !== 0 || burst !== 0 || det_en !== 0 || az !== 0 || done !== 0 || error !== 0 || code !== 0)
-      flag("outputs not cleared in reset");
-    rst_n = 1'b1;
-    @(negedge clk);
+    apply_reset();
 
-    // calibration cut short by a start pulse
+    // A start pulse cuts the calibration short. It runs on for two more cycles while start
+    // crosses the synchroniser, and the restarted one begins three falling edges after start rises.
     if (start_cycle != NoCycle) begin
-      interrupted = 1'b1;
-      for (k = 0; k <= start_cycle; k++) begin
-        if (k > 0) @(negedge clk);
-        check_cycle();
-      end
-      // the restarted calibration begins three falling edges after start rises
+      while (k < start_cycle) next_cycle();
       start = 1'b1;
-      repeat (start_width) @(negedge clk);
-      start = 1'b0;
-      repeat (3 - start_width) @(negedge clk);
-      tank = final_tank;
-      interrupted = 1'b0;
+      for (int n = 1; n <= 2; n++) begin
+        next_cycle();
+        if (n == start_width) start = 1'b0;
+      end
+      k = -1;
+    end else if (reset_cycle != NoCycle) begin
+      while (k < reset_cycle) next_cycle();
+      apply_reset();
     end
+    tank = final_tank;
+    interrupted = 1'b0;
 
     // calibration to the first hold cycle
-    for (k = 0; k <= CalCycles; k++) begin
-      if (k > 0) @(negedge clk);
-      check_cycle();
+    while (k < CalCycles) begin
+      next_cycle();
       if (k == mode_cycle) mode = !mode;
     end
     held = code;
@@ -176,9 +201,7 @@ module tb_limqa_cal_model;
     // mode gates the held code
     repeat (2) begin
       mode = !mode;
-      @(negedge clk);
-      k++;
-      check_cycle();
+      next_cycle();
       tail_in[mode] = tail;
     end
 
