@@ -52,11 +52,13 @@ drc: layout
 lvs: layout
 	@set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs; done
 
-# into build/extracted/, the bank with its resistance and a copy with it on the RF nets only,
-# where make sim and make sweep pick them up
+# into build/extracted/, the bank with its resistance, and the lighter copies that the long
+# benches take, where make sim and make sweep pick them up
 pex: layout
-	@set -e; for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
-	$(PYTHON) tools/reduce_extraction.py build/extracted/limqa_capbank.spice build/extracted/limqa_capbank_rf.spice
+	@set -e; for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell; \
+	  $(PYTHON) tools/reduce_extraction.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice; \
+	done
 
 sim: deps rtl pex
 	$(PYTHON) -m limqa.sim --corner $(CORNER) --mode $(MODE) --code $(CODE)

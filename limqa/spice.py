@@ -29,9 +29,9 @@ class SimError(RuntimeError):
 def cell_file(cell):
     """A leaf cell's netlist outside signoff: its extraction once drawn and extracted.
 
-    The bank comes as signoff's long benches take it, with its resistance on the RF nets only.
+    The lighter copy comes first, as signoff's benches take it.
     """
-    for name in (f"{cell}_rf.spice", f"{cell}.spice"):
+    for name in (f"{cell}_reduced.spice", f"{cell}.spice"):
         extracted = EXTRACTED / name
         if cell in DRAWN_CELLS and extracted.exists():
             return extracted
@@ -63,7 +63,7 @@ class Setup:
                 self.cell_files = [ROOT / "cells" / f"{cell}.spice" for cell in LEAF_CELLS]
             else:
                 self.cell_files = [cell_file(cell) for cell in LEAF_CELLS]
-            drawn = [path.stem.removesuffix("_rf") for path in self.cell_files if path.parent == EXTRACTED]
+            drawn = [path.stem.removesuffix("_reduced") for path in self.cell_files if path.parent == EXTRACTED]
             self.view = (f"{' and '.join(drawn)} extracted, the rest schematic" if drawn
                          else "schematic core")
         self.cells = "".join(f".include {path}\n" for path in self.cell_files)

@@ -22,9 +22,12 @@ runs at its own Q for acquisition.
 Every block is a hand-written SPICE subcircuit in `cells/`, on the PDK's
 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. `limqa_core` wires them and
 carries the estimated loads of the wiring between them. The negative-gm cell
-and the capacitor bank are drawn in Magic Tcl (`layout/limqa.tcl`), and every
-bench simulates their capacitance extraction in place of their schematics. The
-gain stage, buffer, detector and bias are still schematic. The calibration
+and the capacitor bank are drawn in Magic Tcl (`layout/limqa_negm.tcl` and
+`layout/limqa_capbank.tcl`), and every bench simulates their extraction in
+place of their schematics: the negative-gm cell's with capacitance only, and
+the bank's with its resistance too, because most of its loss is in its
+contacts and straps. The gain stage, buffer, detector and bias are still
+schematic. The calibration
 logic is SystemVerilog in `rtl/` and runs inside the transistor benches
 through ngspice's d_cosim on Icarus, and through the PDK's stock OpenROAD flow
 on sky130hd. A Python model (`limqa/model`, on numpy, scipy and scikit-rf)
@@ -159,8 +162,14 @@ The model and the logic have targets of their own:
 
 `make layout` draws limqa_negm and limqa_capbank into `build/layout/`, `make
 drc` and `make lvs` check them with `signoff`, and `make pex` writes their
-capacitance extraction to `build/extracted/`, where `make sim` and `make
-sweep` pick it up. `make layout_png` renders the two pictures in `doc/`.
+extraction to `build/extracted/`, where `make sim` and `make sweep` pick it
+up. The bank is extracted with its resistance. `make pex` also writes the lighter
+copies that every limqa bench simulates (`tools/reduce_extraction.py`): the
+bank with the resistors off its tank and switch nets shorted and capacitors
+under 0.1 fF left out, and the negative-gm cell without its dummies, whose
+terminals all sit on vss. The bank copy's loss at tt is within 7% of the full
+extraction at every code, and the full extraction is the one that the bank's
+own rows judge. `make layout_png` renders the two pictures in `doc/`.
 `tools/blocksim CORNER DECK` runs a block testbench, and CORNER may also be a
 crossing from `limqa/kit.py` (ss_1v98, ff_1v62, ss_plow, ff_phigh, tt_phigh,
 tt_plow).
@@ -187,7 +196,7 @@ the model bench takes about half a minute a corner, the logic bench about
 | path | contents |
 |---|---|
 | `cells/` | the blocks and limqa_core |
-| `layout/` | the Magic Tcl script that draws limqa_negm and limqa_capbank |
+| `layout/` | the Magic Tcl scripts that draw limqa_negm and limqa_capbank, one a block |
 | `rtl/` | limqa_cal and its d_cosim wrapper |
 | `flow/` | the stock OpenROAD flow's configuration, SDC and timing script for limqa_cal |
 | `benches/` | sign-off benches (system, narrow, wide, noise, detector, startup, model, logic, flow, and the drawn blocks' negm and capbank), the recalibration run, and their board parts in `benches/lib/` |
@@ -197,4 +206,4 @@ the model bench takes about half a minute a corner, the logic bench about
 | `tests/` | pytest cases, the Icarus testbenches in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the core, and each drawn block), the locked limits and the pending list |
 | `doc/` | datasheet and its curves (made by `tools/datasheet.py`), design review, design notes, the recalibration record and the layout pictures (made by `tools/layout_png.py`) |
-| `tools/` | blocksim, the layout picture renderer and the datasheet generator |
+| `tools/` | blocksim, the layout picture renderer, the datasheet generator and the reduction of the bank's extraction for the long benches |
