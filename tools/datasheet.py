@@ -43,10 +43,11 @@ RUN_FOLDER = ROOT / "build" / "datasheet"
 BENCH_VIEWS = {
     "system": "extracted", "narrow": "extracted", "wide": "extracted", "noise": "extracted",
     "detector": "schematic", "startup": "schematic",
-    "negm": "limqa_negm extracted", "capbank": "limqa_capbank extracted",
+    "negm": "limqa_negm extracted", "capbank": "limqa_capbank extracted with resistance",
     "logic": "RTL", "flow": "stock flow", "model": "model",
 }
-ROW_VIEWS = {"model_gain": "model vs extracted", "model_cal_code": "model vs extracted"}
+ROW_VIEWS = {"model_gain": "model vs extracted", "model_cal_code": "model vs extracted",
+             "model_gnet": "model vs extracted"}
 
 PORTS = [
     ("vdd, vss", "supply", "1.62 to 1.98 V"),
@@ -764,9 +765,10 @@ below it. In WIDE mode the slices are off, and the tank runs at its own Q for ac
 
 Each line is a row of the specification or one of our own rows, at the corners tt (1.8 V, 27 °C),
 ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors
-low). The view says what was simulated. "extracted" means limqa_negm and limqa_capbank from their
-capacitance extraction with the gain stage, buffer, detector and bias as schematic, and "model" is the
-Python model fitted from block simulations. A row with several values at a corner (code steps,
+low). The view says what was simulated. "extracted" means limqa_negm from its capacitance extraction
+and limqa_capbank from its extraction with resistance, each as the lighter copy that `make pex`
+writes, with the gain stage, buffer, detector and bias as schematic, and "model" is the Python model
+fitted from block simulations. A row with several values at a corner (code steps,
 mismatch samples at tt) shows their range. Stretch rows gate nothing.
 
 {table(["figure", "view", "limit", "tt", "ss", "ff", "status"], results)}
@@ -825,12 +827,14 @@ the calibration.
 ![limqa_negm layout](limqa_negm-layout.png)
 
 limqa_negm, drawn in Magic Tcl from the PDK's device generators, with the cross-coupled pair as one
-common-centroid array. Rendered from the drawn GDS.
+common-centroid array between dummy rows inside a vss tap ring, and the tail rows point-symmetric
+about the reference diode. Rendered from the drawn GDS.
 
 ![limqa_capbank layout](limqa_capbank-layout.png)
 
-limqa_capbank, drawn in Magic Tcl, with its MIM units in a common-centroid arrangement. Rendered from
-the drawn GDS.
+limqa_capbank, drawn in Magic Tcl, with its MIM units in a common-centroid arrangement, switches of
+two half-width devices contacted along the whole strip, and the tank buses on metal 4 and 5 fed from
+the middle. Rendered from the drawn GDS.
 """
     (DOC / "datasheet.md").write_text(unwrap(text))
 
