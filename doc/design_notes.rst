@@ -78,6 +78,24 @@ First drawn array added 83 fF a side to the tank
    one side each, with one drain and one gate track on m3 nearest the
    devices, brought the extracted cell to 46 fF a side above the schematic.
 
+Tail DAC reference 44 µm from its LSB, and an uneven pair array
+   The first drawn cell put the reference diode in the bottom tail row and
+   slice 0's only tail in the top row, and the top row's 368 µA returned
+   down a 0.5 µm metal 3 vss bus, so its tails ran about 1.4% low. Slice 4
+   filled the outer columns, the pair rows had a 8.5 µm pitch in one place
+   and 7.8 µm elsewhere (0.35 µm between the sides' centroids), there were no
+   dummies, and each bus junction was one via2. The two tail rows now sit
+   together, point-symmetric about the diode in the centre place beside slice
+   0, with every slice interleaved, and each row's vss has a 2 µm metal 2
+   and metal 3 strap into a wide bus, which leaves every tail within about
+   0.1 mV of the diode. Every pair row carries the same tracks at 8.5 µm,
+   between a dummy row above and below inside a vss tap ring. Slices 1 to 4
+   share the array's centre, and the sides differ by 0.27 µm, all from
+   slice 0's single unit. Every via has two cuts or more, so the slice 4
+   junction runs at 38% of its rating. The cell grew from 4683 to 6331 µm²,
+   and its steps are 57.0 to 57.1 / 64.9 to 65.2 / 53.5 µS at tt / ss / ff
+   (``signoff run signoff/limqa_negm.toml``).
+
 Capacitor bank
 --------------
 
@@ -421,6 +439,19 @@ Stray figure lines
    transients inside ``.control``. The WIDE capacitor search still prints
    f_low and f_high for each code, and no row reads them.
 
+Bank resistance made the calibration transient ten times slower
+   With the bank's extraction with resistance in place of the capacitance
+   one, the first 300 ns of the ss calibration transient were still running
+   after 260 s, against 23 s, with KLU. The extraction's via and strap segments of a few
+   milliohms carry nodes of a few attofarads, and those stiff nodes slow
+   every transient of the core. The long benches now take a lighter copy
+   (``tools/reduce_extraction.py``, run by ``make pex``): resistors off the
+   tank and switch nets shorted, capacitors under 0.1 fF left out, and the
+   negative-gm cell's dummies, whose terminals all sit on vss, dropped. The
+   same 300 ns then take 28 s, and the bank's loss at tt stays within 7% of
+   the full extraction at every code (6.5% low at code 0, exact at code 15).
+   The bank's own rows still read the full extraction.
+
 Model
 -----
 
@@ -429,8 +460,8 @@ supply and temperature: the core in WIDE seen from a test current into the
 tank, with the gain stage, buffer and mixer load in fixtures of their own; the
 slices and the bank at 915 MHz; and a DC sweep of the slices for the
 large-signal conductance. It adds the coil, the gain stage's output, the
-slices, the bank, the buffer's input and a rest (detector and wiring, about
-27 fF and −2 µS) into the tank, and finds its poles from L C s² + (R C + G L) s
+slices, the bank, the buffer's input, the detector's input and a rest (the
+wiring, about 1 µS) into the tank, and finds its poles from L C s² + (R C + G L) s
 + (1 + G R) = 0. In the CI run on 4e261b6 the model bench gave a gain error
 of 0.085 / 0.105 / 0.178 dB at tt / ss / ff against the extracted core, and
 the same held code as the transistor sweep.
@@ -473,6 +504,34 @@ Compression point (stretch row, not met)
    about 3.4 times the slices' linear range, or 10 dB less gain. The
    architecture expected about −50 dBm, and no binding row is traded for it.
    It is listed in ``signoff/pending``.
+
+Rest term hid the buffer and the detector
+   The buffer's fixture ran with its outputs open, so its input read −1.7 µS
+   against −13.7 µS into the mixer, and the board's match and coil
+   resistance were typed into the model. The rest then held about −12 µS of
+   buffer and the detector's +9 µS, and read −2 µS. The buffer fixture now
+   drives the mixer as the core does, the coil (6.2 Ω, 27 nH) and the match
+   come from a fixture of their own decks, the detector has a block run of
+   its own on the tank nets at the core's bias with det_en and az low, and
+   the rest is read at 915 MHz. It is 0.87 / 0.75 / 1.08 µS at tt / ss / ff
+   and gnet_error 1.55 / 1.16 / 1.42 µS (``signoff sim signoff/limqa.toml
+   model``), each held to 3 µS by a row of our own (model_rest and
+   model_gnet).
+
+Model calibration read the pole onset, not the trials
+   The model held the pole onset less two, while limqa_cal decides on det at
+   the end of each trial. A stable code within a few µS of zero still rings
+   above threshold at the decision, and the search holds one lower. The
+   model now takes its held code from the trial model of limqa_cal
+   (``limqa/calmodel.py``), so model_cal_code reads what the chip does. In
+   the logic bench 20 of 340 cases hold one below the onset less two, with
+   the lowest Q 45.35 (tt, 1.62 V, −40 °C, mismatch draw 2). That is more
+   than 10% above 40, so the trial still reads det once.
+
+Hand-written searches in the tank model
+   The ring limit and the tank amplitude used a 60-step bisection and the
+   compression point an inverse interpolation. They use scipy's brentq and
+   a PCHIP interpolant now.
 
 Calibration bench around the model
 ----------------------------------
