@@ -106,11 +106,18 @@ test: deps rtl
 	tests/rtl/run.sh > build/rtl/summary.txt; status=$$?; cat build/rtl/summary.txt; \
 	  [ $$status -eq 0 ] && grep -qx 'failures = 0' build/rtl/summary.txt && grep -qx 'reset_unknowns = 0' build/rtl/summary.txt
 
+# every configuration at once, so the drawn blocks' runs share the long benches' time;
+# each log is printed whole once all have ended
 signoff: deps rtl pex
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

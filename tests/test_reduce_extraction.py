@@ -53,3 +53,9 @@ def test_small_capacitors_and_resistors_go_only_below_their_bounds():
     assert "R1 node_a3__a tank_p 20" in out
     assert "C0" not in text
     assert "C2 gate tank_n 2e-15" in out
+
+
+def test_merged_net_keeps_its_own_name():
+    lines = NETLIST.replace("R4 gate gate__n1 100", "R4 gate__n1 gate 100").splitlines()
+    out = reduce_extraction.reduce(lines)
+    assert "C2 gate tank_n 2e-15" in out

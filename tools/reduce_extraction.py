@@ -51,14 +51,19 @@ def reduce(lines, keep=RF_NETS, short_below=0.0, drop_below=0.0):
     for line in lines:
         if line.lower().startswith(".subckt"):
             ports.update(line.split()[2:])
+
+    def rank(node):
+        if node in ports:
+            return 0
+        return 1 if "__" not in node and "." not in node else 2
     for line in lines:
         fields = line.split()
         if fields and fields[0][0] in "Rr" and shorted(fields, line):
             a, b = find(fields[1]), find(fields[2])
             if a == b:
                 continue
-            # a port keeps its name
-            if b in ports:
+            # a port, then the net's own name (no piece suffix), names the merged node
+            if rank(b) < rank(a):
                 a, b = b, a
             parent[b] = a
 
