@@ -93,12 +93,13 @@ before the supply ramp ends. The crossings of the specification's ranges were
 run once outside CI, and their figures are in the design notes.
 
 The logic bench runs limqa_cal in Icarus against the model fitted on the
-schematic blocks at every corner, supply and temperature (317 cases), and the
-flow rows come from limqa_cal through the stock OpenROAD flow on sky130hd
-with the slow and fast Liberty. Four planted faults (a detector slip, a slip
-in the bias block that the model's gain catches, a back-off of one in
-limqa_cal and a wrong gate net in the negm layout) are each caught by their
-row. The one figure not met, the stretch compression point, is listed with
+schematic blocks at every corner, supply and temperature (340 cases, with
+resets, starts and mode changes on every phase of a trial), and the flow rows
+come from limqa_cal through the stock OpenROAD flow on sky130hd with the slow
+and fast Liberty. Five planted faults (a detector slip, a slip in the bias
+block that the model's gain catches, a back-off of one in limqa_cal, a wrong
+gate net in the negm layout and bank switch contacts over part of the strip)
+are each caught by their row. The one figure not met, the stretch compression point, is listed with
 its reason in `signoff/pending`, which CI prints.
 
 ## Blocks
@@ -107,7 +108,7 @@ its reason in `signoff/pending`, which CI prints.
 |---|---|---|
 | gain stage | limqa_gain | pseudo-differential common-source pair with NMOS cascodes, 330 µA a side at gm/ID near 18 |
 | negative-gm cell | limqa_negm | 31 cross-coupled units in binary slices of 1, 2, 4, 8 and 16, 23 µA a unit; each slice's tails sit under its enable switch and a cascode with its gate on vdd, which keeps the tails inside 1.98 V at full tank swing |
-| capacitor bank | limqa_capbank | fixed MIM plus four binary bits of MIM, series NMOS switch, MIM; the switch drivers run on a rail at 0.95 vdd, off switch nodes sit at vdd/2 through 300 kΩ |
+| capacitor bank | limqa_capbank | fixed MIM plus four binary bits of MIM, series NMOS switch, MIM; each switch is two half-width devices contacted along the whole strip, the drivers run on a rail at 0.95 vdd, off switch nodes sit at vdd/2 through 300 kΩ |
 | buffer | limqa_buffer | NMOS source followers, 250 µA a side, into 0.25 pF a side |
 | detector | limqa_detector | AC-coupled RF preamplifier on a self-biased loop, AC-coupled rectifier and auto-zeroed comparator biased from ibias, threshold 12 mV on the tank; the auto-zero switch's well goes to vdd for the hold |
 | bias | limqa_bias | mirrors from the 10 µA reference into each block's own diode |
