@@ -450,7 +450,13 @@ Bank resistance made the calibration transient ten times slower
    negative-gm cell's dummies, whose terminals all sit on vss, dropped. The
    same 300 ns then take 28 s, and the bank's loss at tt stays within 7% of
    the full extraction at every code (6.5% low at code 0, exact at code 15).
-   The bank's own rows still read the full extraction.
+   The bank's own rows still read the full extraction. In the CI run of
+   2f86b02 with that copy, the narrow bench at tt took 14.5 minutes, but the
+   ss and ff calibration transients and the ss system transient were still
+   running after 25 minutes, so the limqa benches went back to the bank's
+   capacitance extraction. The bank's resistance in the long benches is
+   listed in ``signoff/pending``, and ``make sim`` still takes the lighter
+   copy.
 
 Model
 -----

@@ -24,8 +24,8 @@ nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. `limqa_core` wires them and
 carries the estimated loads of the wiring between them. The negative-gm cell
 and the capacitor bank are drawn in Magic Tcl (`layout/limqa_negm.tcl` and
 `layout/limqa_capbank.tcl`), and every bench simulates their extraction in
-place of their schematics: the negative-gm cell's with capacitance only, and
-the bank's with its resistance too, because most of its loss is in its
+place of their schematics, with capacitance only. The bank's own rows judge
+its extraction with resistance too, because most of its loss is in its
 contacts and straps. The gain stage, buffer, detector and bias are still
 schematic. The calibration
 logic is SystemVerilog in `rtl/` and runs inside the transistor benches
@@ -164,13 +164,15 @@ The model and the logic have targets of their own:
 `make layout` draws limqa_negm and limqa_capbank into `build/layout/`, `make
 drc` and `make lvs` check them with `signoff`, and `make pex` writes their
 extraction to `build/extracted/`, where `make sim` and `make sweep` pick it
-up. The bank is extracted with its resistance. `make pex` also writes the lighter
-copies that every limqa bench simulates (`tools/reduce_extraction.py`): the
-bank with the resistors off its tank and switch nets shorted and capacitors
-under 0.1 fF left out, and the negative-gm cell without its dummies, whose
-terminals all sit on vss. The bank copy's loss at tt is within 7% of the full
-extraction at every code, and the full extraction is the one that the bank's
-own rows judge. `make layout_png` renders the two pictures in `doc/`.
+up. The bank is extracted with its resistance, which its own rows judge. `make
+pex` also writes lighter copies (`tools/reduce_extraction.py`): the
+negative-gm cell without its dummies, whose terminals all sit on vss, which
+every limqa bench simulates, and the bank with the resistors off its tank and
+switch nets shorted and capacitors under 0.1 fF left out, whose loss at tt is
+within 7% of the full extraction at every code, which `make sim` simulates.
+The limqa benches in CI still take the bank's capacitance extraction, because
+its resistance made the ss and ff calibration transients too slow for the CI
+budget, and that is listed in `signoff/pending`. `make layout_png` renders the two pictures in `doc/`.
 `tools/blocksim CORNER DECK` runs a block testbench, and CORNER may also be a
 crossing from `limqa/kit.py` (ss_1v98, ff_1v62, ss_plow, ff_phigh, tt_phigh,
 tt_plow).
