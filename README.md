@@ -48,6 +48,11 @@ detector and bias as schematic, "schematic" means the block alone from its
 schematic, and "model" means the Python model fitted from block simulations
 at the corner. The mismatch samples use the PDK's mismatch models with fixed
 seeds 1 to 8. The datasheet (`doc/datasheet.md`) was built from the same run.
+Since that run the bank and the negative-gm cell were redrawn and the model
+and logic bench repaired. The rows of the two drawn blocks below, and
+capbank_loss, come from the CI run of 1010da0 on 2026-12-23, where
+limqa_negm and limqa_capbank ended SIGNOFF PASS. The other rows have not been
+re-run to the end on the redrawn blocks yet.
 
 | figure | view | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -73,7 +78,8 @@ seeds 1 to 8. The datasheet (`doc/datasheet.md`) was built from the same run.
 | detector current, det_en high (µA) | schematic | ≤ 300 | 204 | 152 | 261 | met |
 | detector loop at 90% after a 0.5 µs ramp (µs after its end) | schematic | ≤ 1 | 0 | 0 | 0 | met |
 | negative-gm step, each of codes 0 to 16 (µS) | limqa_negm extracted | 43 to 80 | 57.0 to 57.1 | 64.9 to 65.1 | 53.5 | met |
-| bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank extracted | 1.0 to 2.0 | 1.62 to 1.67 | 1.92 to 1.95 | 1.36 to 1.45 | met |
+| bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank extracted with resistance | 1.0 to 2.0 | 1.53 to 1.62 | 1.81 to 1.89 | 1.28 to 1.39 | met |
+| bank loss, each of codes 0 to 15 (µS) | limqa_capbank extracted with resistance | ≤ 52 | 15.1 to 32.7 | 17.6 to 42.7 | 13.0 to 26.3 | met |
 | negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.4 | 63.9 | 53.5 | printed |
 | held code / onset code / capacitor code | extracted | | 3 / 5 / 7 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
 | model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.085 | 0.105 | 0.178 | met |
@@ -87,7 +93,7 @@ seeds 1 to 8. The datasheet (`doc/datasheet.md`) was built from the same run.
 | setup / hold slack at the fast corner, 5% derate (ns) | stock flow | ≥ 0 | 9.568 / 0.164 | | | met |
 
 Both drawn blocks pass DRC (KLayout and Magic) and LVS in their own
-configurations: limqa_negm is 4683 µm² and limqa_capbank 12785 µm². The
+configurations: limqa_negm is 6331 µm² and limqa_capbank 13493 µm² (CI run of 1010da0). The
 startup figure reads 0 because the detector's loop reaches 90% of its current
 before the supply ramp ends. The crossings of the specification's ranges were
 run once outside CI, and their figures are in the design notes.
