@@ -193,7 +193,9 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run of 4e261b6 took 23.8 minutes of wall time and 165
+(8 cores) the CI run of fda52b2, with the three configurations run at once,
+took 22.6 minutes of wall time and 152 minutes of CPU time, and ended SIGNOFF
+PASS on all three. The CI run of 4e261b6 took 23.8 minutes of wall time and 165
 minutes of CPU time (the run of 93b0764 before it, with the same figures, took
 27.7 and 196). The narrow bench with its calibration transient is about
 11 minutes a run on the extracted core and the system bench about 12, while
