@@ -52,8 +52,8 @@ drc: layout
 lvs: layout
 	@set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs; done
 
-# into build/extracted/, the bank with its resistance, and the lighter copies that the long
-# benches take, where make sim and make sweep pick them up
+# into build/extracted/, the bank with its resistance, and lighter copies (the limqa benches
+# take negm's), where make sim and make sweep pick them up
 pex: layout
 	@set -e; for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell; \

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lighter copies of the drawn blocks' extractions, for the long benches.
+"""Lighter copies of the drawn blocks' extractions, for long transients.
 
 Every extracted resistor off the tank and switch nets is shorted (supplies,
 gate and level lines, bias links), capacitors under 0.1 fF are left out, and a
