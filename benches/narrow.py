@@ -13,7 +13,8 @@ from limqa import bench, measure
 from limqa.spice import ROOT, Setup, SimError
 
 KICK_NS = 10
-RECORD_US = 2.0
+# long enough to see a ring that decays within the 1 us limit fall to 1%
+RECORD_US = 1.2
 
 
 def kick_body(setup, tail, cap):
@@ -100,6 +101,10 @@ def main():
     print(f"gain_db = {gain_db:.3f}")
     print(f"fc_error_pct = {measure.fc_error_pct(f_peak):.4f}")
     report("q", lambda: measure.q_from_3db(freq, np.abs(response)), "{:.2f}")
+    if setup.sample:
+        # The sample rows read Q alone, so the noise and the kick are left to the nominal runs.
+        step(f"mismatch sample {setup.sample}: no noise or kick")
+        return 0
     step("noise at the held code")
     print(f"nf_narrow_db = {bench.noise_figure(setup, 'held_noise', held, cap, f_peak):.3f}")
     step("kick and ring-down at the held code")

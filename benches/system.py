@@ -16,10 +16,11 @@ RAMP = 500
 RESET = 1500
 CAL_DONE = RESET + (bench.CAL_CYCLES + 3) * bench.CLOCK_NS
 TONE = CAL_DONE + 100
-GAIN_WINDOW = (TONE + 600, TONE + 800)
-NARROW_WINDOW = (TONE + 400, TONE + 800)
-WIDE = TONE + 900
-WIDE_WINDOW = (WIDE + 300, WIDE + 600)
+# the envelope settles with 2Q/w0, 52 ns at Q of 150, so 400 ns leaves 0.004 dB
+GAIN_WINDOW = (TONE + 400, TONE + 600)
+NARROW_WINDOW = (TONE + 200, TONE + 600)
+WIDE = TONE + 650
+WIDE_WINDOW = (WIDE + 200, WIDE + 400)
 END = WIDE_WINDOW[1] + 10
 
 # -70 dBm available from the 100 ohm source (open-circuit peak) keeps the tank linear at Q of 150
@@ -73,6 +74,7 @@ def body(setup, cap, pairs):
             f"meas tran vin_pp pp vin {window(GAIN_WINDOW)}\n"
             f"meas tran vout_pp pp vout {window(GAIN_WINDOW)}\n" +
             bench.probe_lines(setup) +
+            "rusage all\n"
             ".endc\n")
 
 

@@ -450,13 +450,36 @@ Bank resistance made the calibration transient ten times slower
    negative-gm cell's dummies, whose terminals all sit on vss, dropped. The
    same 300 ns then take 28 s, and the bank's loss at tt stays within 7% of
    the full extraction at every code (6.5% low at code 0, exact at code 15).
-   The bank's own rows still read the full extraction. In the CI run of
-   2f86b02 with that copy, the narrow bench at tt took 14.5 minutes, but the
-   ss and ff calibration transients and the ss system transient were still
-   running after 25 minutes, so the limqa benches went back to the bank's
-   capacitance extraction. The bank's resistance in the long benches is
-   listed in ``signoff/pending``, and ``make sim`` still takes the lighter
-   copy.
+   The bank's own rows still read the full extraction.
+
+KLU's default pivoting on the bank's resistors
+   Even with the lighter copy, the ss and ff calibration transients and the
+   ss system transient were still running after 25 minutes in the CI run of
+   2f86b02, and the limqa benches went back to the bank's capacitance
+   extraction for a while. The time step was not the cause. It stays at the
+   27 ps maximum, but in some phases Newton took about 19 iterations a point
+   instead of under 3, because KLU's default pivot threshold picks poor
+   pivots among the bank's resistors (8.6 mΩ to 112 MΩ). Every AC and
+   transient run of the core now sets ``.option klu pivrel=0.1``, and the
+   limqa benches take the bank's lighter copy with its resistance. The ss
+   calibration transient then takes 290,032 time points at 2.76 iterations
+   a point in 563 s (``rusage all``, which the calibration and system decks
+   now print), with 60% of it in device evaluation, and holds code 3 as
+   before. Run alone side by side, the narrow bench at ss took 13.9 minutes
+   and the system bench at ss 14.9 minutes, against about 11 and 12 on the
+   capacitance-only bank. To win the time back, the narrow bench's mismatch
+   samples stop after Q, which is all their row reads, the kick is recorded
+   for 1.2 µs instead of 2 µs (a ring that meets the 1 µs limit has fallen
+   to 1% by then), and the system bench's tone settles for 400 ns in NARROW
+   and 200 ns in WIDE (the envelope's time constant is 52 ns at Q of 150).
+
+Calibration ran without its logic
+   In a fresh work tree without ``make rtl``, the calibration transients ran
+   with d_cosim's outputs unconnected ("Unable to open input file" and
+   mismatched XSPICE counts, which the benches would only have refused at
+   the end), and two of nine hung on their first time step. The benches that
+   run limqa_cal now stop at once, before ngspice starts, when
+   ``build/rtl/limqa_cal_cosim`` is missing.
 
 Model
 -----

@@ -387,3 +387,50 @@ are left for their layout.
        rows say which holds at tt alone and which at every corner.
      - make datasheet in a fresh clone
      - yes
+
+Review of the redrawn bank
+--------------------------
+
+After the bank was redrawn for its loss, CI was repeated in a fresh clone,
+cases outside CI were run with the bank's resistance in the narrow bench (ss,
+ff, two crossings, a coil Q of 20 and further mismatch seeds), and the slow
+calibration transients with the bank's resistance were traced with ``rusage``.
+The review's cases on centre-frequency tracking belong to that later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 34
+     - With the bank's resistance in (lighter copy), the ss calibration
+       transient at capacitor code 1 spent 8 minutes on 0.3 to 0.6 µs. The
+       step stayed at 27 ps, but Newton took about 19 iterations a point
+       instead of 2.8, and the ff run at code 14 did the same from its start.
+       The limqa benches had gone back to the capacitance-only bank for that.
+     - high
+     - ``.option klu pivrel=0.1`` in every AC and transient run of the core,
+       and the bank's lighter copy with its resistance in every limqa bench.
+       The samples of the narrow bench stop after Q, and the kick and the
+       system bench's tone phases are shorter, to pay for the resistance.
+     - the timed narrow and system runs at ss (2.76 iterations a point,
+       13.9 and 14.9 minutes), ``rusage`` in the calibration and system logs,
+       the CI time in the README
+     - yes
+   * - 35
+     - The README's results table still held the figures of an older run on
+       the first bank, while CI on the redrawn bank gave a centre error of
+       0.451% at ss (0.252% in the table) and bank reaches of 0.48% at ss and
+       0.40% at ff. At ss 915 MHz falls midway between codes 0 and 1, so
+       fc_error held by 0.05%.
+     - medium
+     - The README table and the datasheet come from one CI run of the
+       committed circuit, with the bank's resistance in. The thin margin is
+       recorded there, and a finer bank step is planned after the tracking.
+     - README table, fc_error
+     - yes

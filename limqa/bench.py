@@ -16,8 +16,9 @@ FIT_SPAN = 0.04
 # trapezoidal RF transients at 40 points a 915 MHz cycle or more
 MAX_STEP = "27p"
 # KLU in every AC and transient run of the core, whose bank comes with its resistance.
-# Never in .noise, which KLU breaks.
-SOLVER = ".option klu\n"
+# Never in .noise, which KLU breaks. KLU's default pivot threshold lets Newton take about
+# 19 iterations a point on the bank's resistor network at some codes; pivrel=0.1 keeps it near 2.
+SOLVER = ".option klu pivrel=0.1\n"
 
 # The core goes first in every deck, so every run of a bench draws the same mismatch.
 CORE = ("xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref "
@@ -135,6 +136,7 @@ CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
 # A 0.8 mV burst from the source leaves about 40 mV differential on a near-onset tank at tt,
 # which the slices carry linearly, against the 12 mV detector threshold.
 BURST_V = 0.8e-3
+COSIM_BINARY = ROOT / "build" / "rtl" / "limqa_cal_cosim"
 COSIM = '.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/limqa_cal_cosim"]\n'
 
 # Mismatch probes: every run of a bench prints the threshold shift that the kit's
@@ -197,6 +199,9 @@ def source_lines(tone_start_ns=None, tone_v=0.0):
 
 
 def harness_lines(mode_source="dc {vdd}", reset_ns=RESET_NS):
+    # Without its compiled logic d_cosim runs on with no outputs, or hangs at the first step.
+    if not COSIM_BINARY.is_file():
+        raise SimError(f"{COSIM_BINARY} is missing: run make rtl first")
     return (".include $ROOT/benches/lib/cal_harness.spice\n" + COSIM +
             "xcal clk rst_n start mode det tail4 tail3 tail2 tail1 tail0 det_en az burst_env "
             "done error code4 code3 code2 code1 code0 vdd 0 limqa_cal_harness\n"
@@ -249,6 +254,7 @@ def calibrate(setup, name, cap):
             " v(code4) v(code3) v(code2) v(code1) v(code0)\n"
             f"tran {MAX_STEP} {CAL_END_NS}n 0 {MAX_STEP}\n" +
             pin_finds(CAL_END_NS - 20) + probe_lines(setup) +
+            "rusage all\n"
             ".endc\n")
     figures = setup.run(name, "LIMQA calibration transient", body)
     return {"code": read_code(figures, setup.vdd),

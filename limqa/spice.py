@@ -53,11 +53,14 @@ class Setup:
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text().rstrip("\n") + "\n"
             self.cell_files = [Path(os.environ["SIGNOFF_NETLIST"])]
             self.view = "netlist from signoff"
+            # a mismatch sample carries its seed, the nominal run none
+            self.sample = os.environ.get("SIGNOFF_SEED") or None
         else:
             self.corner = corner or "tt"
             _, self.vdd, self.temp, _ = kit.corner(self.corner)
             self.rundir = Path(rundir or ROOT / "build" / "sim" / self.corner)
             self.header = kit.header(self.corner)
+            self.sample = None
             # a bench with no corners asks for the schematic, so a stale extraction never reaches it
             if view == "schematic":
                 self.cell_files = [ROOT / "cells" / f"{cell}.spice" for cell in LEAF_CELLS]
