@@ -465,13 +465,20 @@ KLU's default pivoting on the bank's resistors
    calibration transient then takes 290,032 time points at 2.76 iterations
    a point in 563 s (``rusage all``, which the calibration and system decks
    now print), with 60% of it in device evaluation, and holds code 3 as
-   before. Run alone side by side, the narrow bench at ss took 13.9 minutes
-   and the system bench at ss 14.9 minutes, against about 11 and 12 on the
-   capacitance-only bank. To win the time back, the narrow bench's mismatch
+   before. Run together on an otherwise idle machine, the narrow bench at ss
+   took 13.9 minutes and the system bench at ss 14.9 minutes, against about
+   11 and 12 on the capacitance-only bank. To win the time back, the narrow bench's mismatch
    samples stop after Q, which is all their row reads, the kick is recorded
    for 1.2 µs instead of 2 µs (a ring that meets the 1 µs limit has fallen
    to 1% by then), and the system bench's tone settles for 400 ns in NARROW
    and 200 ns in WIDE (the envelope's time constant is 52 ns at Q of 150).
+   The CI run of dfd2466 then took 29.9 minutes on 8 cores, and its runs
+   add up to 206 minutes of one thread each. The timed ss calibration deck, run
+   again with its tank, det and tail pins written out and read as the tank's
+   peak in 50 ns windows, goes through trials at codes
+   16, 8, 4, 6 and 5 and holds 3, the same sequence as on the capacitance
+   extraction, and the trial at code 4 decays below the threshold well
+   before its decision.
 
 Calibration ran without its logic
    In a fresh work tree without ``make rtl``, the calibration transients ran
@@ -532,7 +539,9 @@ Compression point (stretch row, not met)
    few percent of the slices' conductance. Meeting −45 dBm at ff would take
    about 3.4 times the slices' linear range, or 10 dB less gain. The
    architecture expected about −50 dBm, and no binding row is traded for it.
-   It is listed in ``signoff/pending``.
+   It is listed in ``signoff/pending``. With the bank's resistance in, the
+   held Q is lower and the CI run of dfd2466 gives −47.9 / −53.9 / −53.8 dBm,
+   still short of the stretch limit.
 
 Rest term hid the buffer and the detector
    The buffer's fixture ran with its outputs open, so its input read −1.7 µS
@@ -619,16 +628,20 @@ The model's ``drift.interval`` calibrates at every degree from −40 to 85 °C
 and walks each way until the held code's Q leaves 40 to 150 or the code
 above it starts to grow (code margin below two). With the coil as the
 specification gives it (no temperature coefficient), the Q window holds for
-at least 26 K at tt, 23 K at ss and 29 K at ff from any calibration
+at least 33 K at tt, 29 K at ss and 36 K at ff from any calibration
 temperature. A copper coil's resistance rises 0.39 %/K, which lowers Q when
-hot on top of the slices' own drift, and brings the worst case to 8 K, 6 K
-and 9 K. The code margin can fall to one after 1 K, when a calibration sits
+hot on top of the slices' own drift, and brings the worst case to 10 K, 9 K
+and 11 K. The code margin can fall to one after 7 K, when a calibration sits
 just above a temperature at which the onset moves down a code, and the tank
-then stays stable with its Q still in the window. ``make recal`` ran the end
-cases on the extracted core at tt (``doc/recalibration_run.txt``). Calibrated
-at 85 °C (held 4) the tank grows at −40 °C, and calibrated at −40 °C (held 3)
-it has Q 54.7, 24.6 dB and a kick decay of 0.088 µs at 85 °C, where the
-model gives Q 54.2 and 24.5 dB.
+then stays stable with its Q still in the window. These figures are from the
+model fitted for the datasheet of the CI run of dfd2466, with the bank's
+resistance in; on the capacitance-only bank they were 26, 23 and 29 K, and
+the margin fell after 1 K. ``make recal`` ran the end cases on the extracted
+core at tt (``doc/recalibration_run.txt``, commit dfd2466). Calibrated at
+85 °C (held 4), the onset at −40 °C is code 5, so the margin is one and Q is
+about 990, with no decay to 1% within the kick's record. Calibrated at
+−40 °C (held 3), it has Q 51.1, 24.0 dB and a kick decay of 0.082 µs at
+85 °C, where the model gives Q 50.6 and 23.9 dB.
 
 Datasheet
 ---------

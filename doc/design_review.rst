@@ -273,9 +273,10 @@ runs named in the README's results table unless a case names its own.
        beside one transistor run. A bias that holds the step over temperature
        is left for later.
      - ``make recal`` and the datasheet's recalibration section. On the
-       extracted core the −40 °C calibration holds 3 and gives Q 54.7,
-       24.6 dB and a kick decay of 0.088 µs at 85 °C, and the 85 °C one still
-       grows at −40 °C.
+       extracted core with the bank's resistance (commit dfd2466) the −40 °C
+       calibration holds 3 and gives Q 51.1, 24.0 dB and a kick decay of
+       0.082 µs at 85 °C, and the 85 °C one sits one code below the onset at
+       −40 °C with Q about 990.
      - yes
 
 Review of the drawn blocks
@@ -430,7 +431,8 @@ The review's cases on centre-frequency tracking belong to that later work.
        fc_error held by 0.05%.
      - medium
      - The README table and the datasheet come from one CI run of the
-       committed circuit, with the bank's resistance in. The thin margin is
-       recorded there, and a finer bank step is planned after the tracking.
+       committed circuit, with the bank's resistance in (dfd2466). There the
+       centre error at ss is 0.346% at code 1 and 0.611% at code 0, so the
+       margin is 0.15%. A finer bank step is planned after the tracking.
      - README table, fc_error
      - yes

@@ -24,11 +24,10 @@ nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. `limqa_core` wires them and
 carries the estimated loads of the wiring between them. The negative-gm cell
 and the capacitor bank are drawn in Magic Tcl (`layout/limqa_negm.tcl` and
 `layout/limqa_capbank.tcl`), and every bench simulates their extraction in
-place of their schematics, with capacitance only. The bank's own rows judge
-its extraction with resistance too, because most of its loss is in its
-contacts and straps. The gain stage, buffer, detector and bias are still
-schematic. The calibration
-logic is SystemVerilog in `rtl/` and runs inside the transistor benches
+place of their schematics: the negative-gm cell with its capacitance, and the
+bank with its resistance too, because most of its loss is in its contacts and
+straps. The gain stage, buffer, detector and bias are still schematic. The
+calibration logic is SystemVerilog in `rtl/` and runs inside the transistor benches
 through ngspice's d_cosim on Icarus, and through the PDK's stock OpenROAD flow
 on sky130hd. A Python model (`limqa/model`, on numpy, scipy and scikit-rf)
 takes its parameters from block simulations at each corner and gives gain, Q,
@@ -38,36 +37,33 @@ temperature. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
-each configuration in `signoff/`) in a fresh clone of commit 4e261b6 with an
+each configuration in `signoff/`) in a fresh clone of commit dfd2466 with an
 empty HOME on 2026-12-23, at the corners tt (1.8 V, 27 °C), ss (1.62 V,
 −40 °C, res and cap high) and ff (1.98 V, 85 °C, res and cap low), with the
 calibration logic in the loop. All three configurations ended SIGNOFF PASS.
-The view column says what was simulated: "extracted" means limqa_negm and
-limqa_capbank from their capacitance extraction with the gain stage, buffer,
-detector and bias as schematic, "schematic" means the block alone from its
-schematic, and "model" means the Python model fitted from block simulations
-at the corner. The mismatch samples use the PDK's mismatch models with fixed
-seeds 1 to 8. The datasheet (`doc/datasheet.md`) was built from the same run.
-Since that run the bank and the negative-gm cell were redrawn and the model
-and logic bench repaired. The rows of the two drawn blocks below, and
-capbank_loss, come from the CI run of 1010da0 on 2026-12-23, where
-limqa_negm and limqa_capbank ended SIGNOFF PASS. The other rows have not been
-re-run to the end on the redrawn blocks yet.
+The view column says what was simulated. "extracted" means limqa_negm from
+its extraction and limqa_capbank from its extraction with resistance, each as
+the lighter copy that `make pex` writes, with the gain stage, buffer, detector
+and bias as schematic. "schematic" means the block alone from its schematic,
+a block name means that block's full extraction alone, and "model" means the
+Python model fitted from block simulations at the corner. The mismatch samples
+use the PDK's mismatch models with fixed seeds 1 to 8. The datasheet
+(`doc/datasheet.md`) was built from the same run.
 
 | figure | view | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 25.4 | 28.2 | 31.0 | met |
-| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 27.1 | 30.2 | 31.2 | met |
-| NARROW loaded Q after calibration | extracted | 40 to 150 | 64.3 | 85.2 | 109.3 | met |
-| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 63.1 to 66.9 | | | met |
-| code margin, AC-pole onset minus calibrated code | extracted | ≥ 2 | 2 | 2 | 2 | met, and in every sample |
-| kick decay to 1% (µs) | extracted | ≤ 1 | 0.103 | 0.136 | 0.172 | met |
-| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.343 | 0.252 | 0.067 | met |
-| bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.90 | 0.73 | 11.51 | met |
-| bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.27 | 11.49 | 0.57 | met |
-| WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 38.2 | 37.9 | 38.9 | met |
-| WIDE noise figure, 100 Ω source at 290 K (dB) | extracted | ≤ 7 | 4.70 | 3.63 | 5.53 | met |
-| NARROW noise figure at the held code (dB) | extracted | | 4.79 | 3.72 | 5.67 | printed |
+| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 25.0 | 27.1 | 29.9 | met |
+| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 26.4 | 29.5 | 30.0 | met |
+| NARROW loaded Q after calibration | extracted | 40 to 150 | 59.4 | 78.9 | 95.1 | met |
+| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 57.2 to 61.5 | | | met |
+| code margin, AC-pole onset minus calibrated code | extracted | ≥ 2 | 2 | 2 | 2 | met |
+| kick decay to 1% (µs) | extracted | ≤ 1 | 0.095 | 0.126 | 0.150 | met |
+| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.318 | 0.346 | 0.273 | met |
+| bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.70 | 0.61 | 11.21 | met |
+| bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.03 | 11.23 | 0.35 | met |
+| WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 39.4 | 38.7 | 40.2 | met |
+| WIDE noise figure, 100 Ω source at 290 K (dB) | extracted | ≤ 7 | 4.71 | 3.63 | 5.53 | met |
+| NARROW noise figure at the held code (dB) | extracted | | 4.80 | 3.72 | 5.69 | printed |
 | supply current, NARROW at the held code (mA) | extracted | ≤ 3.2 | 1.49 | | | met |
 | supply current, WIDE (mA) | extracted | ≤ 3.2 | 1.43 | | | met |
 | largest device voltage during calibration (V) | extracted | ≤ 1.98 at ff | | | 1.904 | met |
@@ -77,15 +73,17 @@ re-run to the end on the redrawn blocks yet.
 | det at the decision time, 6 mV ring after a 36 mV burst | schematic | low | low | low | low | met, and in every sample |
 | detector current, det_en high (µA) | schematic | ≤ 300 | 204 | 152 | 261 | met |
 | detector loop at 90% after a 0.5 µs ramp (µs after its end) | schematic | ≤ 1 | 0 | 0 | 0 | met |
-| negative-gm step, each of codes 0 to 16 (µS) | limqa_negm extracted | 43 to 80 | 57.0 to 57.1 | 64.9 to 65.1 | 53.5 | met |
-| bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank extracted with resistance | 1.0 to 2.0 | 1.53 to 1.62 | 1.81 to 1.89 | 1.28 to 1.39 | met |
-| bank loss, each of codes 0 to 15 (µS) | limqa_capbank extracted with resistance | ≤ 52 | 15.1 to 32.7 | 17.6 to 42.7 | 13.0 to 26.3 | met |
-| negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.4 | 63.9 | 53.5 | printed |
+| negative-gm step, each of codes 0 to 16 (µS) | limqa_negm | 43 to 80 | 57.0 to 57.1 | 64.9 to 65.1 | 53.5 | met |
+| bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank with resistance | 1.0 to 2.0 | 1.53 to 1.62 | 1.81 to 1.89 | 1.28 to 1.39 | met |
+| bank loss, each of codes 0 to 15 (µS) | limqa_capbank with resistance | ≤ 52 | 15.1 to 32.7 | 17.6 to 42.7 | 13.0 to 26.3 | met |
+| negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.4 | 63.8 | 53.5 | printed |
 | held code / onset code / capacitor code | extracted | | 3 / 5 / 7 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
-| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.085 | 0.105 | 0.178 | met |
-| model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 27.0 | 30.1 | 31.0 | met |
+| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.086 | 0.098 | 0.159 | met |
+| model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 26.3 | 29.4 | 29.9 | met |
+| model net tank conductance against the transistors' pole fit (µS, size of the difference) | model vs extracted | ≤ 3 (own row) | 1.52 | 1.20 | 1.42 | met |
+| tank conductance the model's block terms leave unexplained (µS, size) | model | ≤ 3 (own row) | 0.90 | 0.79 | 1.11 | met |
 | model calibration code against the transistor sweep's onset less two (codes) | model vs extracted | 0 (stretch) | 0 | 0 | 0 | met |
-| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −49.0 | −54.9 | −55.5 | not met, listed in `signoff/pending` |
+| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −47.9 | −53.9 | −53.8 | not met, listed in `signoff/pending` |
 | failed checks of the calibration bench around the model | RTL | 0 | 0 | | | met |
 | outputs unknown after reset in Icarus | RTL | 0 | 0 | | | met |
 | detailed-route and DRC violations of limqa_cal in the stock flow | stock flow | 0 | 0 | | | met |
@@ -93,10 +91,18 @@ re-run to the end on the redrawn blocks yet.
 | setup / hold slack at the fast corner, 5% derate (ns) | stock flow | ≥ 0 | 9.568 / 0.164 | | | met |
 
 Both drawn blocks pass DRC (KLayout and Magic) and LVS in their own
-configurations: limqa_negm is 6331 µm² and limqa_capbank 13493 µm² (CI run of 1010da0). The
+configurations: limqa_negm is 6331 µm² and limqa_capbank 13493 µm². The
 startup figure reads 0 because the detector's loop reaches 90% of its current
 before the supply ramp ends. The crossings of the specification's ranges were
-run once outside CI, and their figures are in the design notes.
+run once outside CI, on the capacitance extraction of the bank, and their
+figures are in the design notes.
+
+Against the CI run of fda52b2, where the limqa benches took the bank's
+capacitance extraction, the bank's resistance costs NARROW Q 5 at tt, 6 at ss
+and 16 at ff, and 0.6 to 1.3 dB of NARROW gain, with the same held codes at
+every corner. At ss the best capacitor code's centre error went from 0.451%
+to 0.346% (code 1, with code 0 at 0.611%), so the row no longer holds by a
+mere 0.05%.
 
 The logic bench runs limqa_cal in Icarus against the model fitted on the
 schematic blocks at every corner, supply and temperature (340 cases, with
@@ -170,15 +176,15 @@ The model and the logic have targets of their own:
 `make layout` draws limqa_negm and limqa_capbank into `build/layout/`, `make
 drc` and `make lvs` check them with `signoff`, and `make pex` writes their
 extraction to `build/extracted/`, where `make sim` and `make sweep` pick it
-up. The bank is extracted with its resistance, which its own rows judge. `make
-pex` also writes lighter copies (`tools/reduce_extraction.py`): the
-negative-gm cell without its dummies, whose terminals all sit on vss, which
-every limqa bench simulates, and the bank with the resistors off its tank and
-switch nets shorted and capacitors under 0.1 fF left out, whose loss at tt is
-within 7% of the full extraction at every code, which `make sim` simulates.
-The limqa benches in CI still take the bank's capacitance extraction, because
-its resistance made the ss and ff calibration transients too slow for the CI
-budget, and that is listed in `signoff/pending`. `make layout_png` renders the two pictures in `doc/`.
+up. The bank is extracted with its resistance, and its own rows judge the
+full extraction. `make pex` also writes the lighter copies that every limqa
+bench and `make sim` simulate (`tools/reduce_extraction.py`): the negative-gm
+cell without its dummies, whose terminals all sit on vss, and the bank with
+the resistors off its tank and switch nets shorted and capacitors under
+0.1 fF left out, whose loss at tt is within 7% of the full extraction at
+every code. Every AC and transient run of the core sets `.option klu
+pivrel=0.1`, because KLU's default pivoting makes Newton crawl on the bank's
+resistors. `make layout_png` renders the two pictures in `doc/`.
 `tools/blocksim CORNER DECK` runs a block testbench, and CORNER may also be a
 crossing from `limqa/kit.py` (ss_1v98, ff_1v62, ss_plow, ff_phigh, tt_phigh,
 tt_plow).
@@ -193,14 +199,15 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run of fda52b2, with the three configurations run at once,
-took 22.6 minutes of wall time and 152 minutes of CPU time, and ended SIGNOFF
-PASS on all three. The CI run of 4e261b6 took 23.8 minutes of wall time and 165
-minutes of CPU time (the run of 93b0764 before it, with the same figures, took
-27.7 and 196). The narrow bench with its calibration transient is about
-11 minutes a run on the extracted core and the system bench about 12, while
-the model bench takes about half a minute a corner, the logic bench about
-3 minutes and the flow about 2.
+(8 cores) the CI run of dfd2466, with the bank's resistance in every limqa
+bench and the three configurations run at once, took 29.9 minutes of wall
+time and ended SIGNOFF PASS on all three. Its simulation runs, each on one
+thread, add up to 206 minutes (narrow 138, system 46, the rest 22), taken
+from the times of each run folder's files. With eight runs sharing the machine,
+the nominal narrow runs took 13 to 15 minutes, the mismatch samples 11.5 to
+12.5 because they stop after Q, and the system runs 15 to 16. Before the bank's
+resistance came in, the CI run of fda52b2 took 22.6 minutes of wall time and
+152 minutes of CPU time.
 
 ## Layout of the repository
 
