@@ -136,8 +136,9 @@ CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
 # A 0.8 mV burst from the source leaves about 40 mV differential on a near-onset tank at tt,
 # which the slices carry linearly, against the 12 mV detector threshold.
 BURST_V = 0.8e-3
-COSIM_BINARY = ROOT / "build" / "rtl" / "limqa_cal_cosim"
-COSIM = '.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/limqa_cal_cosim"]\n'
+COSIM_PATH = "build/rtl/limqa_cal_cosim"
+COSIM_BINARY = ROOT / COSIM_PATH
+COSIM = f'.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/{COSIM_PATH}"]\n'
 
 # Mismatch probes: every run of a bench prints the threshold shift that the kit's
 # mismatch draw gave these devices, and Setup fails the bench when two runs differ.
