@@ -33,14 +33,15 @@ $(eval $(call check_value,MODE,$(MODES)))
 $(eval $(call check_value,CODE,$(CODES)))
 endif
 
-# A fresh folder each time, because Magic would load a stale top cell from it
+# Each cell runs in a fresh folder of its own, because Magic would load a stale top cell
+# from it; make layout DRAWN=limqa_gain builds one cell and leaves the others
 layout:
-	rm -rf build/layout
 	mkdir -p build/layout
 	@set -e; for cell in $(DRAWN); do \
-	  (cd build/layout && $(MAGIC) ../../layout/$$cell.tcl > $$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  rm -rf build/layout/$$cell.run build/layout/$$cell.gds; mkdir build/layout/$$cell.run; \
+	  (cd build/layout/$$cell.run && $(MAGIC) ../../../layout/$$cell.tcl > ../$$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds" >&2; exit 1; }; \
 	done
-	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds" >&2; exit 1; }; done
 
 # the committed layout pictures, rendered by KLayout
 layout_png: layout
