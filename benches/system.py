@@ -26,13 +26,16 @@ END = WIDE_WINDOW[1] + 10
 # -70 dBm available from the 100 ohm source (open-circuit peak) keeps the tank linear at Q of 150
 TONE_V = math.sqrt(8 * 100 * 1e-10)
 
+TANK_BLOCKS = ("xcore.xnegm.", "xcore.xbank.", "xcore.xgain.", "xcore.xbuffer.")
+
 
 def stressed_devices(setup):
-    """Transistors on the tank nets, and every device of the slices and the bank."""
-    tank = {"tank_p", "tank_n"}
-    return [device for device in bench.core_devices(setup)
-            if tank & {device[1]["d"], device[1]["g"], device[1]["s"]}
-            or device[0].startswith(("xcore.xnegm.", "xcore.xbank."))]
+    """Transistors of the blocks on the tank nets: the slices, the bank, the gain stage and the buffer.
+
+    They are picked by block, because the tank route's resistors and an extraction's
+    own resistors leave no device terminal on the core's tank pins.
+    """
+    return [device for device in bench.core_devices(setup) if device[0].startswith(TANK_BLOCKS)]
 
 
 def volt(node):

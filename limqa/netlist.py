@@ -99,10 +99,17 @@ def transistors(subckts, top, instance, connections, overrides=None):
 
 
 def stress_pairs(devices):
-    """Terminal pairs whose voltage is bounded by the stress limit: gs, gd and ds of each device."""
+    """Terminal pairs whose voltage is bounded by the stress limit: gs, gd and ds of each device.
+
+    A pair of nodes is measured once, under the first device that has it, because an
+    extracted array repeats the same pair on every finger.
+    """
     pairs = []
+    seen = set()
     for path, nodes, *_ in devices:
         for a, b in (("g", "s"), ("g", "d"), ("d", "s")):
-            if nodes[a] != nodes[b]:
+            key = frozenset((nodes[a], nodes[b]))
+            if nodes[a] != nodes[b] and key not in seen:
+                seen.add(key)
                 pairs.append((f"{path}:{a}{b}", nodes[a], nodes[b]))
     return pairs

@@ -5,7 +5,7 @@ import pytest
 
 from limqa.measure import Resonance
 from limqa.model import Model, bracket, network
-from limqa.model.blocks import CAP_REFERENCE, F_POINT, SWEEP_VECTORS, BlockData, by_code, read
+from limqa.model.blocks import CAP_REFERENCE, F_POINT, SWEEP_VECTORS, BlockData, by_code, read, route_resistance
 from limqa.model.tank import L_TANK, Point
 from limqa.spice import SimError
 
@@ -20,7 +20,7 @@ V_KNEE = 0.2
 R_COIL = 6.2          # the board's coil, 3.1 ohm a half
 
 
-def synthetic(g_rest=0.0, c_rest=0.0, gm=3e-3, temp=27.0, r_coil=R_COIL, step=STEP, detector=0j):
+def synthetic(g_rest=0.0, c_rest=0.0, gm=3e-3, temp=27.0, r_coil=R_COIL, step=STEP, detector=0j, route=0.0):
     """Block data whose tank is G_SHUNT + jw C_SHUNT with the coil, and slices of exactly step a code."""
     y_detector = np.zeros(FREQ.size, dtype=complex) + detector
     codes = np.arange(32)
@@ -28,9 +28,11 @@ def synthetic(g_rest=0.0, c_rest=0.0, gm=3e-3, temp=27.0, r_coil=R_COIL, step=ST
     y_bank = np.full(16, 1j * W_POINT * 0.5e-12) + 1j * W_POINT * 0.02e-12 * np.arange(16)
     coil = 1 / (r_coil + 1j * W * L_TANK)
     # gain stage and buffer load the tank with nothing, so the core is coil, slices at 0, bank and rest
-    y_core = (coil + G_SHUNT + 1j * W * (C_SHUNT - 0.5e-12 - 0.02e-12 * CAP_REFERENCE) +
-              y_bank[CAP_REFERENCE].real + 1j * W * (y_bank[CAP_REFERENCE].imag / W_POINT) +
-              g_rest + 1j * W * c_rest + y_detector)
+    # the route's resistance lies between the core's pins, where the coil is, and the blocks
+    at_blocks = (G_SHUNT + 1j * W * (C_SHUNT - 0.5e-12 - 0.02e-12 * CAP_REFERENCE) +
+                 y_bank[CAP_REFERENCE].real + 1j * W * (y_bank[CAP_REFERENCE].imag / W_POINT) +
+                 g_rest + 1j * W * c_rest + y_detector)
+    y_core = coil + 1 / (route + 1 / at_blocks)
     swing = np.linspace(-1.6, 1.6, 321)
     return BlockData(
         vdd=1.8, temp=temp, freq=FREQ, y_core=y_core,
@@ -42,7 +44,7 @@ def synthetic(g_rest=0.0, c_rest=0.0, gm=3e-3, temp=27.0, r_coil=R_COIL, step=ST
         y_negm=y_negm, y_bank=y_bank,
         noise_gain=np.full(FREQ.size, 2e-11), noise_source=np.full(FREQ.size, 1e-11),
         noise_negm=np.sqrt(codes * 1e-24), additivity=np.zeros(2),
-        swing=swing, current=-SATURATION * np.tanh(swing / V_KNEE))
+        swing=swing, current=-SATURATION * np.tanh(swing / V_KNEE), route_ohms=route)
 
 
 def shunt_resonance(g, c, r=R_COIL, inductance=L_TANK):
@@ -59,6 +61,27 @@ def test_rest_is_what_the_core_holds_beyond_its_blocks():
     assert point.g_rest == pytest.approx(G_SHUNT + 15e-6, rel=1e-6)
     assert point.c_rest == pytest.approx(C_SHUNT - 0.5e-12 - 0.02e-12 * CAP_REFERENCE + 30e-15, rel=1e-6)
     assert point.rest_error < 1e-9
+
+
+def test_route_resistance_joins_the_coil():
+    routed = Point(synthetic(g_rest=15e-6, c_rest=30e-15, route=0.4))
+    plain = Point(synthetic(g_rest=15e-6, c_rest=30e-15))
+    assert routed.g_rest == pytest.approx(plain.g_rest, rel=1e-6)
+    assert routed.c_rest == pytest.approx(plain.c_rest, rel=1e-6)
+    assert routed.rest_error < 1e-9
+    f0, q = shunt_resonance(G_SHUNT + 15e-6, C_SHUNT + 30e-15, r=R_COIL + 0.4)
+    assert routed.resonance(0, CAP_REFERENCE).q == pytest.approx(q, rel=1e-3)
+    # about 41 uS an ohm at 6.44 mS, so 0.4 ohm costs some 16 uS
+    assert routed.gnet(0, CAP_REFERENCE) - plain.gnet(0, CAP_REFERENCE) == pytest.approx(16.5e-6, rel=0.1)
+
+
+def test_route_resistance_is_read_from_the_core(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt core tank_p tank_n\nr_route_p tank_p bus_p 0.12\nr_route_n tank_n bus_n 0.13\n.ends\n")
+    assert route_resistance(core) == pytest.approx(0.25)
+    core.write_text(".subckt core tank_p tank_n\nr_route_p tank_p bus_p 0.12\n.ends\n")
+    with pytest.raises(SimError):
+        route_resistance(core)
 
 
 DETECTOR = 9.2e-6 + 1j * W * 25e-15

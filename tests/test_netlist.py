@@ -47,4 +47,14 @@ def test_flatten_wrong_port_count_fails():
 def test_stress_pairs_skip_shorted_terminals():
     devices = [("x1", {"d": "a", "g": "a", "s": "0", "b": "0"}, "sky130_fd_pr__nfet_01v8", {})]
     labels = [label for label, _, _ in netlist.stress_pairs(devices)]
-    assert labels == ["x1:gs", "x1:ds"]
+    # a diode's drain-source voltage is its gate-source voltage, measured once
+    assert labels == ["x1:gs"]
+
+
+def test_stress_pairs_measure_each_node_pair_once():
+    finger = {"d": "a", "g": "b", "s": "0", "b": "0"}
+    mirrored = {"d": "0", "g": "b", "s": "a", "b": "0"}
+    devices = [("x1", finger, "sky130_fd_pr__nfet_01v8", {}), ("x2", dict(finger), "sky130_fd_pr__nfet_01v8", {}),
+               ("x3", mirrored, "sky130_fd_pr__nfet_01v8", {})]
+    labels = [label for label, _, _ in netlist.stress_pairs(devices)]
+    assert labels == ["x1:gs", "x1:gd", "x1:ds"]

@@ -59,3 +59,26 @@ def test_merged_net_keeps_its_own_name():
     lines = NETLIST.replace("R4 gate gate__n1 100", "R4 gate__n1 gate 100").splitlines()
     out = reduce_extraction.reduce(lines)
     assert "C2 gate tank_n 2e-15" in out
+
+
+FINGERS = """\
+.subckt pair tank_p tank_n common vss
+X0 tank_n tank_p common vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.2 ps=1.5 w=1 l=0.35
+X1 common tank_p tank_n vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.5 as=0.29 ps=2.58 w=1 l=0.35
+X2 tank_p tank_n common vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35
+X3 tank_n tank_p common vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=2 l=0.35
+X4 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+X5 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends
+"""
+
+
+def test_parallel_fingers_become_one_instance_with_their_count():
+    out = reduce_extraction.merge_fingers(FINGERS.splitlines())
+    devices = [line for line in out if line.startswith("X")]
+    # X1 is X0 with drain and source swapped, so it joins X0 with its junctions swapped back
+    assert devices[0] == ("X0 tank_n tank_p common vss sky130_fd_pr__nfet_01v8 l=0.35 w=1 "
+                          "ad=0.29 as=0.2 pd=2.58 ps=1.5 m=2 mult=2")
+    # the other half of the pair, a wider finger and the capacitors stay as they are
+    assert [line.split()[0] for line in devices] == ["X0", "X2", "X3", "X4", "X5"]
+    assert "m=" not in devices[1] and "m=" not in devices[2]

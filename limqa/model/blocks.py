@@ -179,6 +179,7 @@ class BlockData:
     swing: np.ndarray         # differential tank voltage of the large-signal sweep
     current: np.ndarray       # differential current into the slices there, every slice on
     additivity: np.ndarray    # |Y| of slices at 31 and bank at 15, summed from single bits less as run
+    route_ohms: float = 0.0   # the tank route's series resistance, both sides, from limqa_core
 
     def blend(self, other, weight):
         """Linear mix of two data sets on the same grids, weight of other from 0 to 1."""
@@ -187,6 +188,26 @@ class BlockData:
             a, b = getattr(self, field.name), getattr(other, field.name)
             values[field.name] = (1 - weight) * a + weight * b
         return BlockData(**values)
+
+
+def route_resistance(core=bench.ROOT / "cells" / "limqa_core.spice"):
+    """Series resistance of the tank route in limqa_core, both sides, in ohms.
+
+    The route's resistors sit between the core's tank pins and the blocks, in series
+    with the coil, so the model adds them to the coil's own resistance.
+    """
+    total = 0.0
+    sides = set()
+    for line in core.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("r_route_"):
+            if len(fields) < 4:
+                raise SimError(f"route resistor without a value: {line}")
+            total += float(fields[3])
+            sides.add(fields[0].lower())
+    if sides != {"r_route_p", "r_route_n"}:
+        raise SimError(f"limqa_core must hold r_route_p and r_route_n, found {sorted(sides)}")
+    return total
 
 
 def bit_sources(prefix, width):
@@ -308,4 +329,4 @@ def read(folder, name, vdd, temp):
         noise_gain=noise["noise_total"].real * to_current,
         noise_source=noise["noise_source"].real * to_current,
         noise_negm=noise_negm, additivity=np.array(additivity),
-        swing=large["swing"].real, current=large["current"].real)
+        swing=large["swing"].real, current=large["current"].real, route_ohms=route_resistance())

@@ -30,7 +30,8 @@ class Point:
     The tank holds, in parallel, the coil 1/(R + jwL), the gain stage's output, the
     slices, the bank, the buffer's input into the mixer, the detector's input and the
     rest (wiring), which is what the core's WIDE admittance holds beyond the blocks. R and L
-    are the benches' own coil as its block run measured it at 915 MHz. The poles solve
+    are the benches' own coil as its block run measured it at 915 MHz, and the tank route
+    from the core's pins to the blocks adds its resistance to R. The poles solve
 
         L C s^2 + (R C + G L) s + (1 + G R) = 0,
 
@@ -42,7 +43,8 @@ class Point:
         self.vdd = data.vdd
         self.temp = data.temp
         self.coil_ohms, self.coil_henries = coil_parts(data)
-        self.r_coil = self.coil_ohms * (1 + r_coil_tc * (data.temp - 27.0))
+        self.route_ohms = data.route_ohms
+        self.r_coil = self.coil_ohms * (1 + r_coil_tc * (data.temp - 27.0)) + self.route_ohms
         self.kelvin = data.temp + 273.15
         self._rest()
         self._compression()
@@ -88,10 +90,13 @@ class Point:
         """G_rest + jwC_rest: what the core's WIDE admittance holds beyond its blocks."""
         f = self.data.freq
         w = 2 * math.pi * f
-        # the benches' coil, whatever coil resistance this point models
-        known = (self.data.y_coil + self.data.y_out_gain + self.data.y_in_buffer + self.data.y_detector +
+        # The core is read at its pins, beyond the route, with the benches' coil across them,
+        # whatever coil resistance this point models.
+        beyond_coil = self.data.y_core - self.data.y_coil
+        at_blocks = beyond_coil / (1 - self.route_ohms * beyond_coil)
+        known = (self.data.y_out_gain + self.data.y_in_buffer + self.data.y_detector +
                  capacitive(self.data.y_negm[0], f) + capacitive(self.data.y_bank[CAP_REFERENCE], f))
-        residual = self.data.y_core - known
+        residual = at_blocks - known
         # Read G at 915 MHz, where the slices and the bank are read. The residual's G rises
         # with frequency (the bank's series loss, which capacitive() holds flat), so a mean
         # over the sweep would sit high.
