@@ -106,8 +106,9 @@ proc bias_track_add {net y x} {
     }
 }
 
-# One row of single-finger devices, source on the left. An item is {source drain gate}, or
-# "dummy" for a device with every terminal on the supply. Source and drain stubs run to the
+# One row of single-finger devices, source on the left. An item is {source drain gate}, with
+# an optional width of its own that keeps the row's channel bottom, or "dummy" for a device
+# with every terminal on the supply. Source and drain stubs run to the
 # side away from the gate contacts: to the net's track in tracks, or for the supply to the
 # ring side at rail. Gate stubs run to the gate track, and a dummy's gate runs along its
 # contact to the nearer ring side, whose m1 spans ring_left to ring_right.
@@ -118,9 +119,10 @@ proc bias_row {name type w l x0 cy gate items tracks gate_y supply rail ring_lef
         if {$item eq "dummy"} {
             set item [list $supply $supply $supply]
         }
-        lassign $item source drain gate_net
+        lassign $item source drain gate_net width
+        if {$width eq ""} { set width $w }
         set dx [expr {$x0 + $k*(0.58 + $l + $bias_gap)}]
-        lassign [bias_device ${name}_$k $type $w $l $dx $cy $gate] pad_low pad_high
+        lassign [bias_device ${name}_$k $type $width $l $dx $cy $gate] pad_low pad_high
 
         foreach {net stub} [list $source [expr {$dx + 0.145}] $drain [expr {$dx + 0.435 + $l}]] {
             if {$net eq $supply} {
@@ -133,7 +135,7 @@ proc bias_row {name type w l x0 cy gate items tracks gate_y supply rail ring_lef
             if {$gate eq "top"} {
                 set strip [expr {$cy + 0.3}]
             } else {
-                set strip [expr {$cy + $w - 0.3}]
+                set strip [expr {$cy + $width - 0.3}]
             }
             bias_paint m1 [expr {$stub - 0.13}] [expr {min($strip, $end)}] [expr {$stub + 0.13}] \
                 [expr {max($strip, $end)}]
@@ -203,9 +205,10 @@ proc limqa_bias_draw {outdir} {
     set pmos_gate_y [expr {$pmos_tap + 1.0}]
     set cy_pmos [expr {$pmos_gate_y + 0.4 + 0.435}]
     set order {ibias_det ibias_negm ibias_buf ibias_gain pmos_gate}
+    set unit_width [dict create pmos_gate 12 ibias_gain 12 ibias_buf 12 ibias_negm 12 ibias_det 12]
     set units {}
     foreach net [concat $order [lreverse $order]] {
-        lappend units [list vdd $net pmos_gate]
+        lappend units [list vdd $net pmos_gate [dict get $unit_width $net]]
     }
     set pmos_items [concat dummy $units dummy]
     set drains [dict create]
