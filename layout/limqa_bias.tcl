@@ -241,8 +241,8 @@ proc limqa_bias_draw {outdir} {
                 dict set span $net [list $y $y]
             }
         }
-        if {$net in $ports && $y == $iref_gate || $net in $ports && $net ne "iref"} {
-            set high $right_edge
+        if {$net in $ports && ($net ne "iref" || $y == $iref_gate)} {
+            set high [expr {$right_edge - 0.25}]
         }
         bias_paint m2 [expr {$low - 0.25}] [expr {$y - 0.2}] [expr {$high + 0.25}] [expr {$y + 0.2}]
     }
