@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 MODES := narrow wide
 CODES := auto $(shell seq 0 31)
 
-DRAWN := limqa_negm limqa_capbank
+DRAWN := limqa_negm limqa_capbank limqa_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: deps rtl layout layout_png drc lvs pex sim sweep model cal recal flow datasheet check test signoff pending

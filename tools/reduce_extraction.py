@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Lighter copies of the drawn blocks' extractions, for long transients.
 
-Every extracted resistor off the tank and switch nets is shorted (supplies,
-gate and level lines, bias links), capacitors under 0.1 fF are left out, and a
-device whose terminals all sit on one net is dropped (the negative-gm cell's
-dummies). The netlist keeps its working devices, nearly all its capacitance and
-its RF wiring. The full extractions stay the judges of the blocks' own rows.
+Every extracted resistor off the tank, the bank's switch nodes and the gain
+stage's input gates is shorted (supplies, gate and level lines, bias links,
+the gain stage's cascode sources, the buffer's outputs into the mixer),
+capacitors under 0.1 fF are left out, and a device whose terminals all sit on
+one net is dropped (dummies). The netlist keeps its working devices, nearly
+all its capacitance and its RF wiring. The full extractions stay the judges
+of the blocks' own rows.
 
 The small capacitors go because milliohm via and strap segments with
 attofarads on their nodes made the calibration transient about ten times
@@ -26,7 +28,7 @@ import re
 import sys
 from pathlib import Path
 
-RF_NETS = re.compile(r"^(tank_p|tank_n|node_a\d+|node_b\d+)(__|\.|$)")
+RF_NETS = re.compile(r"^(tank_p|tank_n|node_a\d+|node_b\d+|in_p|in_n)(__|\.|$)")
 
 
 def value(fields, line):
