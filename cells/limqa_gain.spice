@@ -2,8 +2,10 @@
 .subckt limqa_gain in_p in_n tank_p tank_n ibias vdd vss
 
 * input pair
-xm_in_p mid_p in_p vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=105.6 nf=33 ad=15.78 as=15.78 pd=118.8 ps=118.8  $ 0.25 um cuts DIBL, 330 uA at gm/ID near 18
-xm_in_n mid_n in_n vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=105.6 nf=33 ad=15.78 as=15.78 pd=118.8 ps=118.8  $ 0.25 um cuts DIBL, 330 uA at gm/ID near 18
+* 32 fingers of 3.3 um rather than 33 of 3.2 um (same W): the drawn units pair two fingers
+* around one drain, so each side needs an even count.
+xm_in_p mid_p in_p vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=105.6 nf=32 ad=15.31 as=15.78 pd=115.2 ps=118.8  $ 0.25 um cuts DIBL, 330 uA at gm/ID near 18
+xm_in_n mid_n in_n vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=105.6 nf=32 ad=15.31 as=15.78 pd=115.2 ps=118.8  $ 0.25 um cuts DIBL, 330 uA at gm/ID near 18
 
 * cascodes
 xm_cas_p tank_p cascode_gate mid_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=56 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22  $ wide enough to leave the input pair 0.5 V at ss
