@@ -132,19 +132,19 @@ proc limqa_gain_draw {outdir} {
     snap internal
 
     # ring, vertical lines and tank buses, in um from the array's centre
-    set ring_in 12.95
-    set ring_out 13.75
+    set ring_in 13.7
+    set ring_out 14.5
     set ring_bottom -9.4
     set ring_top 15.2
-    set mid_x 14.85
-    set in_x 16.05
-    set resistor_x 17.6
+    set mid_x 15.6
+    set in_x 16.8
+    set resistor_x 18.35
     set resistor_y 2.63
     set bus_n_top 15.5
     set bus_p_bottom 16.0
     set top 19.9
-    set bus_p_half 11.0
-    set bus_n_half 14.4
+    set bus_p_half 11.6
+    set bus_n_half 15.0
     set yc $gain_cascode_y
 
     # guard ring
@@ -181,7 +181,7 @@ proc limqa_gain_draw {outdir} {
 
     # Cascode row: each group a diffusion of its own, sources on mid, drains on tank. Gates
     # are joined by m1 bars along both ends and a post at each end of the row.
-    set pitch 0.44
+    set pitch 0.48
     set half 1.75
     set gap 0.5
     set span 0
@@ -231,14 +231,14 @@ proc limqa_gain_draw {outdir} {
 
     # dummies at both ends, every terminal on the ring
     foreach side {-1 1} {
-        set xd [expr {$side * ($span / 2.0 + 1.0 + 0.585)}]
+        set xd [expr {$side * ($span / 2.0 + 1.0 + 0.625)}]
         gain_place cascode_dummy[expr {$side < 0 ? "l" : "r"}] $xd $yc 0 sky130_fd_pr__nfet_01v8 w 3.5 l 0.15 nf 2 guard 0
-        gain_rect metal1 [expr {$xd - 0.555}] [expr {$yc - $half - 0.39}] [expr {$xd + 0.555}] [expr {$yc - $half + 0.15}]
-        gain_rect metal1 [expr {$xd - 0.555}] [expr {$yc + $half - 0.15}] [expr {$xd + 0.555}] [expr {$yc + $half + 0.39}]
+        gain_rect metal1 [expr {$xd - 0.595}] [expr {$yc - $half - 0.39}] [expr {$xd + 0.595}] [expr {$yc - $half + 0.15}]
+        gain_rect metal1 [expr {$xd - 0.595}] [expr {$yc + $half - 0.15}] [expr {$xd + 0.595}] [expr {$yc + $half + 0.39}]
         if {$side < 0} {
-            gain_rect metal1 [expr {-$ring_in - 0.2}] [expr {$yc - $half - 0.39}] [expr {$xd + 0.555}] [expr {$yc - $half - 0.16}]
+            gain_rect metal1 [expr {-$ring_in - 0.2}] [expr {$yc - $half - 0.39}] [expr {$xd + 0.595}] [expr {$yc - $half - 0.16}]
         } else {
-            gain_rect metal1 [expr {$xd - 0.555}] [expr {$yc - $half - 0.39}] [expr {$ring_in + 0.2}] [expr {$yc - $half - 0.16}]
+            gain_rect metal1 [expr {$xd - 0.595}] [expr {$yc - $half - 0.39}] [expr {$ring_in + 0.2}] [expr {$yc - $half - 0.16}]
         }
     }
 
@@ -315,8 +315,8 @@ proc limqa_gain_draw {outdir} {
     }
 
     # cascode resistor right of gate_n: cascode gate at the bottom, vdd at the top
-    set rx 19.2
-    set bar_x 20.2
+    set rx 19.95
+    set bar_x 20.95
     gain_place cascode_resistor $rx $resistor_y 0 sky130_fd_pr__res_high_po_0p35 l 18.4 guard 0
     set pad_low [expr {$resistor_y - 9.15 - 0.2}]
     gain_rect metal1 [expr {$rx - 0.13}] [expr {$sink_y - 0.16}] [expr {$rx + 0.13}] $pad_low
@@ -329,7 +329,7 @@ proc limqa_gain_draw {outdir} {
 
     # ibias line along the bottom, from the replica MIM to gate_n
     set mim_half 8.93
-    set mim_x [expr {21.0 + $mim_half}]
+    set mim_x [expr {21.75 + $mim_half}]
     gain_rect metal2 [expr {-$mim_x + 5.2}] [expr {$ibias_y - 0.2}] [expr {$resistor_x + 0.16}] [expr {$ibias_y + 0.2}]
 
     # MIMs outside the gate resistors, bottom-plate strips outward on the cascode side
