@@ -8,6 +8,9 @@ set gain_input_y {0.0 6.0}
 set gain_cascode_groups {{p 1} {n 2} {p 2} {n 2} {p 2} {n 2} {p 2} {n 2} {p 1}}
 set gain_cascode_y 11.8
 
+# m4 straps from the input rows' mid bands to the cascodes' mid tracks, mirrored
+set gain_mid_straps {p {-8.1 -3.3 1.5 6.3} n {-6.3 -1.5 3.3 8.1}}
+
 proc gain_rect {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
@@ -127,7 +130,7 @@ proc gain_input_row {index y pattern} {
 }
 
 proc limqa_gain_draw {outdir} {
-    global gain_input_rows gain_input_y gain_cascode_groups gain_cascode_y
+    global gain_input_rows gain_input_y gain_cascode_groups gain_cascode_y gain_mid_straps
     load limqa_gain -force
     snap internal
 
@@ -136,9 +139,8 @@ proc limqa_gain_draw {outdir} {
     set ring_out 14.5
     set ring_bottom -9.4
     set ring_top 15.2
-    set mid_x 15.6
-    set in_x 16.8
-    set resistor_x 18.35
+    set in_x 15.4
+    set resistor_x 16.95
     set resistor_y 2.63
     set bus_n_top 15.5
     set bus_p_bottom 16.0
@@ -153,16 +155,19 @@ proc limqa_gain_draw {outdir} {
     gain_tap [expr {-$ring_out}] $ring_bottom [expr {-$ring_in}] $ring_top
     gain_tap $ring_in $ring_bottom $ring_out $ring_top
 
-    # input rows and their exits: mid bands to the mid lines, vss bands onto the ring,
-    # gate tracks to the input lines
+    # Input rows and their exits: mid bands straight up to the cascodes on m4 straps, vss
+    # bands onto the ring, gate tracks to the input lines. A landing under the mid tracks
+    # stops short of them, because they are m3 too.
     foreach pattern $gain_input_rows y $gain_input_y index {1 2} {
         lassign [gain_input_row $index $y $pattern] band track reach
-        lassign [dict get $band mid_p] low high
-        gain_rect metal2 [expr {-$mid_x - 0.3}] $low 9.35 $high
-        gain_via2 [expr {-$mid_x - 0.25}] [expr {$low + 0.05}] [expr {-$mid_x + 0.25}] [expr {$high - 0.05}]
-        lassign [dict get $band mid_n] low high
-        gain_rect metal2 -9.35 $low [expr {$mid_x + 0.3}] $high
-        gain_via2 [expr {$mid_x - 0.25}] [expr {$low + 0.05}] [expr {$mid_x + 0.25}] [expr {$high - 0.05}]
+        foreach side {p n} {
+            lassign [dict get $band mid_$side] low high
+            gain_rect metal2 -9.35 $low 9.35 $high
+            foreach x [dict get $gain_mid_straps $side] {
+                gain_via2 [expr {$x - 0.3}] [expr {$low + 0.05}] [expr {$x + 0.3}] [expr {$high - 0.1}]
+                gain_via3 [expr {$x - 0.3}] [expr {$low + 0.05}] [expr {$x + 0.3}] [expr {$high - 0.1}]
+            }
+        }
         lassign [dict get $band vss] low high
         gain_rect metal2 [expr {-$ring_out + 0.14}] $low [expr {$ring_out - 0.14}] $high
         foreach side {-1 1} {
@@ -191,7 +196,6 @@ proc limqa_gain_draw {outdir} {
     set span [expr {$span - $gap}]
     set x [expr {-$span / 2.0}]
     set mid_y [dict create p [expr {$yc - 2.7}] n [expr {$yc - 3.6}]]
-    set sources [dict create p {} n {}]
     set plates [dict create p {} n {}]
     set index 0
     foreach group $gain_cascode_groups {
@@ -203,13 +207,13 @@ proc limqa_gain_draw {outdir} {
         gain_place cascode$index $xg $yc 0 sky130_fd_pr__nfet_01v8 w 3.5 l 0.15 nf $fingers guard 0
         for {set k 0} {$k <= $fingers} {incr k} {
             set sx [expr {$xg - $fingers * $pitch / 2.0 + $k * $pitch}]
-            gain_via1 [expr {$sx - 0.13}] [expr {$yc - $half + 0.05}] [expr {$sx + 0.13}] [expr {$yc + $half - 0.05}]
             if {$k % 2 == 0} {
+                gain_via1 [expr {$sx - 0.13}] [expr {$yc - $half + 0.05}] [expr {$sx + 0.13}] [expr {$yc - $half + 1.25}]
                 set ty [dict get $mid_y $side]
-                gain_rect metal2 [expr {$sx - 0.14}] [expr {$ty - 0.245}] [expr {$sx + 0.14}] [expr {$yc + $half - 0.02}]
+                gain_rect metal2 [expr {$sx - 0.14}] [expr {$ty - 0.245}] [expr {$sx + 0.14}] [expr {$yc - $half + 1.28}]
                 gain_via2 [expr {$sx - 0.14}] [expr {$ty - 0.2}] [expr {$sx + 0.14}] [expr {$ty + 0.2}]
-                dict lappend sources $side $sx
             } else {
+                gain_via1 [expr {$sx - 0.13}] [expr {$yc - $half + 0.05}] [expr {$sx + 0.13}] [expr {$yc + $half - 0.05}]
                 gain_rect metal2 [expr {$sx - 0.14}] [expr {$yc - $half}] [expr {$sx + 0.14}] [expr {$yc + $half}]
                 gain_via2 [expr {$sx - 0.14}] [expr {$yc - $half + 0.07}] [expr {$sx + 0.14}] [expr {$yc + $half - 0.07}]
             }
@@ -242,15 +246,16 @@ proc limqa_gain_draw {outdir} {
         }
     }
 
-    # mid tracks under the cascodes, each out to its own side's line
-    set ty [dict get $mid_y p]
-    set far [tcl::mathfunc::max {*}[dict get $sources p]]
-    gain_rect metal3 [expr {-$mid_x - 0.3}] [expr {$ty - 0.3}] [expr {$far + 0.2}] [expr {$ty + 0.3}]
-    set ty [dict get $mid_y n]
-    set far [tcl::mathfunc::min {*}[dict get $sources n]]
-    gain_rect metal3 [expr {$far - 0.2}] [expr {$ty - 0.3}] [expr {$mid_x + 0.3}] [expr {$ty + 0.3}]
-    gain_rect metal3 [expr {-$mid_x - 0.3}] [lindex $gain_input_y 0] [expr {-$mid_x + 0.3}] [expr {[dict get $mid_y p] + 0.3}]
-    gain_rect metal3 [expr {$mid_x - 0.3}] [expr {[lindex $gain_input_y 0] - 1.65}] [expr {$mid_x + 0.3}] [expr {[dict get $mid_y n] + 0.3}]
+    # mid tracks under the cascodes, with the straps up from the input rows
+    foreach side {p n} {
+        set ty [dict get $mid_y $side]
+        gain_rect metal3 $row_left [expr {$ty - 0.3}] $row_right [expr {$ty + 0.3}]
+        set low [expr {[lindex $gain_input_y 0] + ($side eq "p" ? 0.75 : -1.65)}]
+        foreach x [dict get $gain_mid_straps $side] {
+            gain_via3 [expr {$x - 0.3}] [expr {$ty - 0.25}] [expr {$x + 0.3}] [expr {$ty + 0.25}]
+            gain_rect metal4 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$ty + 0.3}]
+        }
+    }
 
     # Tank plates on m3 over each group, tank_n onto the bus over the row, tank_p under it
     # to the bus above. Both buses are m4, tank_n reaching the top edge at both ends.
@@ -315,8 +320,8 @@ proc limqa_gain_draw {outdir} {
     }
 
     # cascode resistor right of gate_n: cascode gate at the bottom, vdd at the top
-    set rx 19.95
-    set bar_x 20.95
+    set rx 18.55
+    set bar_x 19.55
     gain_place cascode_resistor $rx $resistor_y 0 sky130_fd_pr__res_high_po_0p35 l 18.4 guard 0
     set pad_low [expr {$resistor_y - 9.15 - 0.2}]
     gain_rect metal1 [expr {$rx - 0.13}] [expr {$sink_y - 0.16}] [expr {$rx + 0.13}] $pad_low
@@ -329,7 +334,7 @@ proc limqa_gain_draw {outdir} {
 
     # ibias line along the bottom, from the replica MIM to gate_n
     set mim_half 8.93
-    set mim_x [expr {21.75 + $mim_half}]
+    set mim_x [expr {20.35 + $mim_half}]
     gain_rect metal2 [expr {-$mim_x + 5.2}] [expr {$ibias_y - 0.2}] [expr {$resistor_x + 0.16}] [expr {$ibias_y + 0.2}]
 
     # MIMs outside the gate resistors, bottom-plate strips outward on the cascode side
