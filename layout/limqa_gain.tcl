@@ -184,6 +184,15 @@ proc limqa_gain_draw {outdir} {
         gain_via2 [expr {$in_x - 0.25}] [expr {$ty - 0.14}] [expr {$in_x + 0.25}] [expr {$ty + 0.14}]
     }
 
+    # The input pair's sources reach vss through a centre strap rather than round the ring,
+    # so their rise above the replica's stays well under a millivolt.
+    gain_rect metal3 -0.6 [expr {$ring_bottom + 0.14}] 0.6 [expr {[lindex $gain_input_y end] + 0.45}]
+    foreach y $gain_input_y {
+        gain_via2 -0.5 [expr {$y - 0.4}] 0.5 [expr {$y + 0.4}]
+    }
+    gain_via1 -0.5 [expr {$ring_bottom + 0.25}] 0.5 [expr {$ring_bottom + 0.55}]
+    gain_via2 -0.5 [expr {$ring_bottom + 0.25}] 0.5 [expr {$ring_bottom + 0.55}]
+
     # Cascode row: each group a diffusion of its own, sources on mid, drains on tank. Gates
     # are joined by m1 bars along both ends and a post at each end of the row.
     set pitch 0.48
@@ -377,7 +386,7 @@ proc limqa_gain_draw {outdir} {
     gain_label tank_n metal4 [expr {-$bus_n_half}] [expr {$top - 0.4}] [expr {-$bus_p_half - 0.4}] $top 4
     gain_label ibias metal2 -0.5 [expr {$ibias_y - 0.2}] 0.5 [expr {$ibias_y + 0.2}] 5
     gain_label vdd metal4 [expr {$rx - 0.3}] [expr {$vy + 0.2}] [expr {$rx + 0.5}] [expr {$vy + 0.6}] 6
-    gain_label vss metal1 -1.0 [expr {$ring_bottom + 0.14}] 1.0 [expr {$ring_bottom + 0.66}] 7
+    gain_label vss metal3 -0.6 [expr {$ring_bottom + 0.14}] 0.6 [expr {$ring_bottom + 0.66}] 7
 
     select top cell
     file mkdir $outdir
