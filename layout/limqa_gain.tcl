@@ -287,7 +287,10 @@ proc limqa_gain_draw {outdir} {
 
     # replica diode and cascode sink under the input rows, sources onto the ring
     set dy -6.3
-    foreach {name dx} {replica -6.0 sink 6.0} {
+    set sink_x 6.0
+    set ibias_y $dy
+    set sink_y [expr {$dy - 0.9}]
+    foreach {name dx} [list replica [expr {-$sink_x}] sink $sink_x] {
         gain_place $name $dx $dy 0 sky130_fd_pr__nfet_01v8 w 3.2 l 0.25 nf 1 guard 0
         set s [expr {$dx - 0.27}]
         set d [expr {$dx + 0.27}]
@@ -308,13 +311,11 @@ proc limqa_gain_draw {outdir} {
             gain_rect metal1 [expr {$dx - 0.145}] [expr {$dy + 1.76}] [expr {$dx + 0.145}] [expr {$dy + 2.45}]
             gain_via1_at $dx [expr {$dy + 2.3}]
             gain_rect metal2 [expr {$dx - 0.13}] $dy [expr {$dx + 0.13}] [expr {$dy + 2.46}]
-            gain_via1_at $d [expr {$dy - 0.9}]
+            gain_via1_at $d $sink_y
         }
     }
 
     # gate resistors beside the input lines: ibias at the bottom, the input at the top
-    set ibias_y -6.3
-    set sink_y -7.2
     foreach {name side} {gate_p -1 gate_n 1} {
         set rx [expr {$side * $resistor_x}]
         gain_place $name $rx $resistor_y 0 sky130_fd_pr__res_high_po_0p35 l 19.5 guard 0
@@ -335,8 +336,7 @@ proc limqa_gain_draw {outdir} {
     set pad_low [expr {$resistor_y - 9.15 - 0.2}]
     gain_rect metal1 [expr {$rx - 0.13}] [expr {$sink_y - 0.16}] [expr {$rx + 0.13}] $pad_low
     gain_via1_at $rx $sink_y
-    gain_rect metal2 [expr {6.27 - 0.13}] [expr {$sink_y - 0.2}] [expr {$bar_x + 0.15}] [expr {$sink_y + 0.2}]
-    gain_rect metal2 [expr {6.27 - 0.13}] [expr {$sink_y - 0.2}] [expr {6.27 + 0.13}] [expr {-6.3 - 0.9 + 0.16}]
+    gain_rect metal2 [expr {$sink_x + 0.27 - 0.13}] [expr {$sink_y - 0.2}] [expr {$bar_x + 0.15}] [expr {$sink_y + 0.2}]
     gain_rect metal2 [expr {$bar_x - 0.15}] [expr {$sink_y - 0.2}] [expr {$bar_x + 0.15}] [expr {$yc + 0.2}]
     gain_via1_at $post_right $yc
     gain_rect metal2 [expr {$post_right - 0.13}] [expr {$yc - 0.2}] [expr {$bar_x + 0.15}] [expr {$yc + 0.2}]
@@ -346,15 +346,14 @@ proc limqa_gain_draw {outdir} {
     set mim_x [expr {20.35 + $mim_half}]
     gain_rect metal2 [expr {-$mim_x + 5.2}] [expr {$ibias_y - 0.2}] [expr {$resistor_x + 0.16}] [expr {$ibias_y + 0.2}]
 
-    # MIMs outside the gate resistors, bottom-plate strips outward on the cascode side
+    # MIMs outside the resistors
     gain_place replica_cap [expr {-$mim_x}] $resistor_y 0 sky130_fd_pr__cap_mim_m3_1 w 16 l 16
     gain_place cascode_cap $mim_x $resistor_y 0 sky130_fd_pr__cap_mim_m3_1 w 16 l 16
     set plate_low [expr {$resistor_y - 7.805}]
     set plate_high [expr {$resistor_y + 7.805}]
-    set bottom_low [expr {$resistor_y - 8.2}]
 
-    # replica MIM: top plate down to the ibias line, bottom plate to the ring
-    # its m3 landing keeps 1.34 um from the MIM
+    # Replica MIM: top plate down to the ibias line, bottom plate to the ring. The top
+    # plate's m3 landing sits 1.34 um clear of the MIM, as the kit's capm.11 asks.
     set x [expr {-$mim_x + 6.0}]
     set y [expr {$ibias_y - 1.0}]
     gain_rect metal4 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$x + 1.0}] [expr {$plate_low + 0.5}]
