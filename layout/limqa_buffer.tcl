@@ -1,9 +1,10 @@
 # LIMQA tank buffer, limqa_buffer, from the kit's device generators
 
-# Tail mirror, bottom row first, one letter a unit: p and n tails and the diode d. The top
-# row is the bottom one turned through 180 degrees with the sides swapped, and the middle
-# row is point-symmetric about the diode, so both tails share the diode's centroid.
-set buffer_tail_rows {pnpnpnpnpnpnpnpnp pnpnpnpndnpnpnpnp npnpnpnpnpnpnpnpn}
+# Tail mirror, bottom row first, one letter a unit: p and n tails and the diode d. The outer
+# rows are alike and each side's units in the middle row add up to zero offset from the
+# diode, so both tails have their centroid on the diode. With 25 units a side no pattern
+# symmetric about the diode can do that.
+set buffer_tail_rows {pnpnpnpnpnpnpnpnp pnpnnnpndpnpnpnpn pnpnpnpnpnpnpnpnp}
 set buffer_tail_y {0.0 3.3 6.6}
 set buffer_follower_x 10.5
 set buffer_follower_y 11.2
