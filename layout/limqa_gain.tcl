@@ -6,7 +6,7 @@ set gain_input_y {0.0 6.0}
 
 # cascode groups left to right, side and units, each group one diffusion
 set gain_cascode_groups {{p 1} {n 2} {p 2} {n 2} {p 2} {n 2} {p 2} {n 2} {p 1}}
-set gain_cascode_y 11.8
+set gain_cascode_y 13.7
 
 # m4 straps from the input rows' mid bands to the cascodes' mid tracks, mirrored
 set gain_mid_straps {p {-8.1 -3.3 1.5 6.3} n {-6.3 -1.5 3.3 8.1}}
@@ -73,9 +73,11 @@ proc gain_tap {x0 y0 x1 y1} {
 
 # One input row: a single diffusion of 34 fingers, a dummy at each end. Unit u owns fingers
 # 2u+2 and 2u+3 around drain strip 2u+2. The generator contacts odd fingers below and even
-# ones above, so a poly strap under each drain joins the unit's two gates, and the unit's
-# gate leaves from the odd finger's pad. Over the fingers run three m2 bands: mid_p on
-# top, vss in the middle, mid_n below. Gate tracks lie under the row, in_p nearest.
+# ones above, so poly straps over both ends of each drain join the unit's two gates, and
+# the gate is fed from both pads, which halves its share of the input's series
+# resistance. Over the fingers run three m2 bands: mid_p on top, vss in the middle, mid_n
+# below. Gate tracks lie under the row (in_p nearest) and over it (in_n nearest), and
+# neighbouring rows share the tracks between them.
 proc gain_input_row {index y pattern} {
     set width 3.3
     set half [expr {$width / 2.0}]
@@ -87,8 +89,8 @@ proc gain_input_row {index y pattern} {
     set band [dict create mid_p [list [expr {$y + 0.75}] [expr {$y + 1.65}]] \
                   vss [list [expr {$y - 0.45}] [expr {$y + 0.45}]] \
                   mid_n [list [expr {$y - 1.65}] [expr {$y - 0.75}]]]
-    set track [dict create in_p [expr {$y - 2.54}] in_n [expr {$y - 3.24}]]
-    set reach [dict create in_p {} in_n {}]
+    set below [dict create in_p [expr {$y - 2.54}] in_n [expr {$y - 3.24}]]
+    set above [dict create in_p [expr {$y + 3.46}] in_n [expr {$y + 2.76}]]
 
     # strips: sources and the outer ends on vss, drains on their unit's side
     for {set k 0} {$k <= $count} {incr k} {
@@ -108,12 +110,13 @@ proc gain_input_row {index y pattern} {
         set even [expr {$left + (2 * $u + 1.5) * $pitch}]
         set odd [expr {$left + (2 * $u + 2.5) * $pitch}]
         gain_rect poly [expr {$even - 0.125}] [expr {$y - $half - 0.44}] [expr {$odd + 0.165}] [expr {$y - $half - 0.11}]
-        set ty [dict get $track $net]
+        gain_rect poly [expr {$even - 0.165}] [expr {$y + $half + 0.11}] [expr {$odd + 0.125}] [expr {$y + $half + 0.44}]
+        set ty [dict get $below $net]
         gain_rect metal1 [expr {$odd - 0.13}] [expr {$ty - 0.16}] [expr {$odd + 0.13}] [expr {$y - $half - 0.2}]
         gain_via1_at $odd $ty
-        dict lappend reach $net $odd
-        # the even finger's own pad stays, widened to the metal 1 minimum area
-        gain_rect metal1 [expr {$even - 0.145}] [expr {$y + $half + 0.16}] [expr {$even + 0.145}] [expr {$y + $half + 0.59}]
+        set ty [dict get $above $net]
+        gain_rect metal1 [expr {$even - 0.13}] [expr {$y + $half + 0.2}] [expr {$even + 0.13}] [expr {$ty + 0.16}]
+        gain_via1_at $even $ty
     }
 
     # dummy gates onto the outer strips
@@ -126,7 +129,7 @@ proc gain_input_row {index y pattern} {
     gain_rect metal1 [expr {$finger - 0.145}] [expr {$y + $half + 0.16}] [expr {$strip + 0.115}] [expr {$y + $half + 0.39}]
     gain_rect metal1 [expr {$strip - 0.115}] [expr {$y + $half - 0.1}] [expr {$strip + 0.115}] [expr {$y + $half + 0.39}]
 
-    return [list $band $track $reach]
+    return [list $band [concat $below $above]]
 }
 
 proc limqa_gain_draw {outdir} {
@@ -138,16 +141,16 @@ proc limqa_gain_draw {outdir} {
     set ring_in 13.7
     set ring_out 14.5
     set ring_bottom -9.4
-    set ring_top 15.2
     set in_x 15.4
     set resistor_x 16.95
     set resistor_y 2.63
-    set bus_n_top 15.5
-    set bus_p_bottom 16.0
-    set top 19.9
     set bus_p_half 11.6
     set bus_n_half 15.0
     set yc $gain_cascode_y
+    set ring_top [expr {$yc + 3.4}]
+    set bus_n_top [expr {$yc + 3.7}]
+    set bus_p_bottom [expr {$yc + 4.2}]
+    set top [expr {$yc + 8.1}]
 
     # guard ring
     gain_tap [expr {-$ring_out}] $ring_bottom $ring_out [expr {$ring_bottom + 0.8}]
@@ -155,11 +158,16 @@ proc limqa_gain_draw {outdir} {
     gain_tap [expr {-$ring_out}] $ring_bottom [expr {-$ring_in}] $ring_top
     gain_tap $ring_in $ring_bottom $ring_out $ring_top
 
+    set tracks [dict create]
+
     # Input rows and their exits: mid bands straight up to the cascodes on m4 straps, vss
     # bands onto the ring, gate tracks to the input lines. A landing under the mid tracks
     # stops short of them, because they are m3 too.
     foreach pattern $gain_input_rows y $gain_input_y index {1 2} {
-        lassign [gain_input_row $index $y $pattern] band track reach
+        lassign [gain_input_row $index $y $pattern] band row_tracks
+        foreach {net ty} $row_tracks {
+            dict set tracks [format %.2f $ty] $net
+        }
         foreach side {p n} {
             lassign [dict get $band mid_$side] low high
             gain_rect metal2 -9.35 $low 9.35 $high
@@ -174,15 +182,20 @@ proc limqa_gain_draw {outdir} {
             set x [expr {$side * ($ring_in + $ring_out) / 2.0}]
             gain_via1 [expr {$x - 0.2}] [expr {$low + 0.05}] [expr {$x + 0.2}] [expr {$high - 0.05}]
         }
-        set ty [dict get $track in_p]
-        set far [tcl::mathfunc::max {*}[dict get $reach in_p]]
-        gain_rect metal2 [expr {-$in_x - 0.3}] [expr {$ty - 0.2}] [expr {$far + 0.16}] [expr {$ty + 0.2}]
-        gain_via2 [expr {-$in_x - 0.25}] [expr {$ty - 0.14}] [expr {-$in_x + 0.25}] [expr {$ty + 0.14}]
-        set ty [dict get $track in_n]
-        set far [tcl::mathfunc::min {*}[dict get $reach in_n]]
-        gain_rect metal2 [expr {$far - 0.16}] [expr {$ty - 0.2}] [expr {$in_x + 0.3}] [expr {$ty + 0.2}]
-        gain_via2 [expr {$in_x - 0.25}] [expr {$ty - 0.14}] [expr {$in_x + 0.25}] [expr {$ty + 0.14}]
     }
+
+    # gate tracks across the rows, in_p out to the left line and in_n to the right
+    dict for {ty net} $tracks {
+        if {$net eq "in_p"} {
+            set x [expr {-$in_x}]
+            gain_rect metal2 [expr {$x - 0.3}] [expr {$ty - 0.2}] 9.4 [expr {$ty + 0.2}]
+        } else {
+            set x $in_x
+            gain_rect metal2 -9.4 [expr {$ty - 0.2}] [expr {$x + 0.3}] [expr {$ty + 0.2}]
+        }
+        gain_via2 [expr {$x - 0.25}] [expr {$ty - 0.14}] [expr {$x + 0.25}] [expr {$ty + 0.14}]
+    }
+
 
     # The input pair's sources reach vss through a centre strap rather than round the ring,
     # so their rise above the replica's stays well under a millivolt.
@@ -337,9 +350,10 @@ proc limqa_gain_draw {outdir} {
     gain_rect metal1 [expr {$rx - 0.13}] [expr {$sink_y - 0.16}] [expr {$rx + 0.13}] $pad_low
     gain_via1_at $rx $sink_y
     gain_rect metal2 [expr {$sink_x + 0.27 - 0.13}] [expr {$sink_y - 0.2}] [expr {$bar_x + 0.15}] [expr {$sink_y + 0.2}]
-    gain_rect metal2 [expr {$bar_x - 0.15}] [expr {$sink_y - 0.2}] [expr {$bar_x + 0.15}] [expr {$yc + 0.2}]
-    gain_via1_at $post_right $yc
-    gain_rect metal2 [expr {$post_right - 0.13}] [expr {$yc - 0.2}] [expr {$bar_x + 0.15}] [expr {$yc + 0.2}]
+    set gy [expr {$yc - 1.0}]
+    gain_rect metal2 [expr {$bar_x - 0.15}] [expr {$sink_y - 0.2}] [expr {$bar_x + 0.15}] [expr {$gy + 0.2}]
+    gain_via1_at $post_right $gy
+    gain_rect metal2 [expr {$post_right - 0.13}] [expr {$gy - 0.2}] [expr {$bar_x + 0.15}] [expr {$gy + 0.2}]
 
     # ibias line along the bottom, from the replica MIM to gate_n
     set mim_half 8.93
