@@ -151,6 +151,13 @@ proc limqa_buffer_draw {outdir} {
     foreach {net side} {p -1 n 1} {
         set xf [expr {$side * $buffer_follower_x}]
         buffer_place follower_$net $xf $yf sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 5 guard 0
+
+        # The generator contacts each finger at one end only. Poly bars along both ends
+        # feed every finger from both, which cuts the gate's series resistance.
+        set first [expr {$xf - 0.96}]
+        set last [expr {$xf + 0.96}]
+        buffer_rect poly [expr {$first - 0.165}] [expr {$yf - $half - 0.44}] [expr {$last + 0.165}] [expr {$yf - $half - 0.11}]
+        buffer_rect poly [expr {$first - 0.165}] [expr {$yf + $half + 0.11}] [expr {$last + 0.165}] [expr {$yf + $half + 0.44}]
         set left [expr {$xf - 1.2}]
         set sources {}
         for {set k 0} {$k <= 5} {incr k} {
