@@ -12,7 +12,7 @@ xm_cas_p tank_p cascode_gate mid_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=56 nf=16
 xm_cas_n tank_n cascode_gate mid_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=56 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22  $ wide enough to leave the input pair 0.5 V at ss
 
 * replica diode and gate bias
-xm_replica ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ one finger of the input pair
+xm_replica ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ a 33rd of the width of each input device
 xr_gate_p ibias in_p vss sky130_fd_pr__res_high_po w=0.35 l=19.5  $ 20 k, 100 times the 200 ohm source per side
 xr_gate_n ibias in_n vss sky130_fd_pr__res_high_po w=0.35 l=19.5
 xc_replica ibias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.55 pF quiets the shared gate bias at RF
