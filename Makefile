@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 MODES := narrow wide
 CODES := auto $(shell seq 0 31)
 
-DRAWN := limqa_negm limqa_capbank limqa_bias
+DRAWN := limqa_negm limqa_capbank limqa_gain limqa_buffer limqa_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: deps rtl layout layout_png drc lvs pex sim sweep model cal recal flow datasheet check test signoff pending
@@ -53,12 +53,13 @@ drc: layout
 lvs: layout
 	@set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs; done
 
-# into build/extracted/, the bank with its resistance, and lighter copies (the limqa benches
-# take negm's), where make sim and make sweep pick them up
+# into build/extracted/, with lighter copies that the limqa benches take. The gain stage's and
+# buffer's RF nets keep one effective series resistor each there, and the bank its whole network.
 pex: layout
 	@set -e; for cell in $(DRAWN); do \
+	  case $$cell in limqa_gain) lump="tank_p tank_n in_p in_n";; limqa_buffer) lump="tank_p tank_n";; *) lump="";; esac; \
 	  signoff extract signoff/$$cell.toml $$cell; \
-	  $(PYTHON) tools/reduce_extraction.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice; \
+	  $(PYTHON) tools/reduce_extraction.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice --lump $$lump; \
 	done
 
 sim: deps rtl pex

@@ -82,3 +82,33 @@ def test_parallel_fingers_become_one_instance_with_their_count():
     # the other half of the pair, a wider finger and the capacitors stay as they are
     assert [line.split()[0] for line in devices] == ["X0", "X2", "X3", "X4", "X5"]
     assert "m=" not in devices[1] and "m=" not in devices[2]
+
+
+LADDER = """\
+.subckt stage in_p vss
+R0 in_p in_p__n1 10
+R1 in_p__n1 in_p__t1 20
+R2 in_p__n1 in_p__t2 60
+C0 in_p__t2 vss 1e-15
+X0 drain in_p__t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
+X1 drain in_p__t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
+.ends
+"""
+
+
+def test_lumped_net_keeps_its_effective_series_resistance():
+    out = reduce_extraction.lump(LADDER.splitlines(), ["in_p"])
+    # half an ampere a gate: 10 ohm carries 1 A, 20 and 60 ohm 0.5 A each
+    (resistor,) = [line for line in out if line.startswith("R")]
+    name, a, b, ohms = resistor.split()
+    assert (a, b) == ("in_p", "in_p__lumped")
+    assert float(ohms) == pytest.approx(10 + 0.25 * 20 + 0.25 * 60)
+    assert "C0 in_p__lumped vss 1e-15" in out
+    merged = reduce_extraction.merge_fingers(out)
+    assert [line for line in merged if line.startswith("X")] == [
+        "X0 drain in_p__lumped vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 ad=0 as=0 pd=0 ps=0 m=2 mult=2"]
+
+
+def test_lumped_net_without_a_port_fails():
+    with pytest.raises(SystemExit):
+        reduce_extraction.lump(LADDER.replace("R0 in_p in_p__n1", "R0 in_p__n0 in_p__n1").splitlines(), ["in_p"])

@@ -14,6 +14,13 @@ attofarads on their nodes made the calibration transient about ten times
 slower. Without them the bank's loss at tt stays within 7% of the full
 extraction at every code.
 
+A lumped net (the gain stage's and buffer's RF nets) keeps one resistor from its
+port to a single node that takes all its devices and capacitance. Its value is
+the network's effective series resistance with every transistor terminal on the
+net drawing an equal share of the current, the power it dissipates over the
+current squared, so the loss and noise of the wiring are kept while the
+fingers can merge.
+
 Transistor fingers that end up on the same nets with the same size are then
 written as one instance with m = N and mult = N. The kit's model scales its
 mismatch draw by 1/sqrt(l*w*mult), so the one draw has the spread of the mean
@@ -25,6 +32,8 @@ DROP_BELOW = 1e-16
 
 import argparse
 import re
+
+import numpy as np
 import sys
 from pathlib import Path
 
@@ -106,6 +115,71 @@ def reduce(lines, keep=RF_NETS, short_below=0.0, drop_below=0.0):
 MOS = ("nfet", "pfet")
 
 
+def on_net(node, net):
+    return node == net or node.startswith(net + "__") or node.startswith(net + ".")
+
+
+def lump(lines, nets):
+    """Each net's resistor network as one resistor to one node, at its effective series resistance."""
+    out = list(lines)
+    for net in nets:
+        resistors = []
+        for index, line in enumerate(out):
+            fields = line.split()
+            if fields and fields[0][0] in "Rr" and on_net(fields[1], net) and on_net(fields[2], net):
+                resistors.append((index, fields[1], fields[2], value(fields, line)))
+        if not resistors:
+            raise SystemExit(f"reduce_extraction: no resistor on the lumped net {net}")
+        nodes = sorted({node for _, a, b, _ in resistors for node in (a, b)})
+        if net not in nodes:
+            raise SystemExit(f"reduce_extraction: the lumped net {net} has no port node")
+
+        # transistor terminals on the net, one entry a terminal
+        terminals = []
+        for line in out:
+            fields = line.split()
+            if fields and fields[0][0].upper() == "X" and any(kind in line for kind in MOS):
+                terminals += [node for node in fields[1:5] if node in nodes]
+        if not terminals:
+            raise SystemExit(f"reduce_extraction: no transistor on the lumped net {net}")
+
+        # conductance matrix with the port as reference, equal currents out at the terminals
+        index = {node: k for k, node in enumerate(n for n in nodes if n != net)}
+        conductance = np.zeros((len(index), len(index)))
+        for _, a, b, ohms in resistors:
+            g = 1.0 / max(ohms, 1e-9)
+            for x, y in ((a, b), (b, a)):
+                if x in index:
+                    conductance[index[x], index[x]] += g
+                    if y in index:
+                        conductance[index[x], index[y]] -= g
+        current = np.zeros(len(index))
+        for node in terminals:
+            if node in index:
+                current[index[node]] -= 1.0 / len(terminals)
+        try:
+            voltage = np.linalg.solve(conductance, current)
+        except np.linalg.LinAlgError:
+            raise SystemExit(f"reduce_extraction: the resistors of {net} do not reach its port") from None
+        effective = float(current @ voltage)
+
+        merged = f"{net}__lumped"
+        dropped = {k for k, *_ in resistors}
+        rewritten = []
+        for k, line in enumerate(out):
+            if k in dropped:
+                continue
+            fields = line.split()
+            if fields and fields[0][0].upper() in "XCR" and not fields[0].startswith("*"):
+                names = [merged if node in index else node for node in fields[1:]]
+                line = " ".join([fields[0], *names])
+            rewritten.append(line)
+        position = next(k for k, line in enumerate(rewritten) if line.lower().startswith(".ends"))
+        rewritten.insert(position, f"Rlumped_{net} {net} {merged} {effective:.6g}")
+        out = rewritten
+    return out
+
+
 def merge_fingers(lines):
     """Identical transistor fingers in parallel as one instance with m and mult.
 
@@ -162,12 +236,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--lump", nargs="*", default=[], metavar="NET",
+                        help="nets whose resistors become one effective series resistor")
     args = parser.parse_args()
     source = Path(args.source)
     if not source.exists():
         raise SystemExit(f"reduce_extraction: {source} is missing; run make pex first")
     lines = source.read_text().splitlines()
-    reduced = merge_fingers(reduce(lines, drop_below=DROP_BELOW))
+    reduced = merge_fingers(reduce(lump(lines, args.lump), drop_below=DROP_BELOW))
     count = lambda kind, rows: sum(1 for line in rows if line[:1].upper() == kind)
     if count("X", reduced) == 0:
         raise SystemExit(f"reduce_extraction: no device left in {source.name}")
