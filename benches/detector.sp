@@ -15,8 +15,11 @@ venv env 0 pwl(0 0 0.4u 0 0.401u 36m 0.46u 36m 0.465u 18m 1.6u 18m 1.62u 0
 + 3.3u 0 3.301u 2m 4.5u 24.8m)
 btank_p drive_p 0 v = {vdd} + 0.5*v(env)*sin(2*pi*915e6*time)
 btank_n drive_n 0 v = {vdd} - 0.5*v(env)*sin(2*pi*915e6*time)
-rtank_p drive_p tank_p 50
-rtank_n drive_n tank_n 50
+* zero in the transient, and the differential drive of the AC run
+vac_p drive_p feed_p dc 0 ac 0.5
+vac_n drive_n feed_n dc 0 ac 0.5 180
+rtank_p feed_p tank_p 50
+rtank_n feed_n tank_n 50
 
 * calibration timing at 10 MHz
 ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
@@ -31,7 +34,7 @@ xdet tank_p tank_n det_en az det ibias vdd_det 0 limqa_detector
 
 .control
 set num_threads=1
-save v(vdd) v(det) v(tank_p) v(tank_n) i(vidd)
+save v(vdd) v(det) v(tank_p) v(tank_n) i(vidd) v(xdet.out2_p) v(xdet.out2_n)
 tran 10p 4.5u 0 27p
 meas tran supply find v(vdd) at=0.1u
 let half = supply/2
@@ -69,5 +72,13 @@ if tdet > 3.3e-6
   let threshold_mv = (top - bottom)/2*1000
   echo threshold_mv = $&threshold_mv
 end
+
+* preamplifier gain from the tank nets to out2, at the bias of the quiet preamplifier
+ac lin 1 915meg 915meg
+let preamp_gain_db = db((v(xdet.out2_p) - v(xdet.out2_n))/(v(tank_p) - v(tank_n)))
+echo preamp_gain_db = $&preamp_gain_db
+ac lin 1 100meg 100meg
+let preamp_gain_100m_db = db((v(xdet.out2_p) - v(xdet.out2_n))/(v(tank_p) - v(tank_n)))
+echo preamp_gain_100m_db = $&preamp_gain_100m_db
 .endc
 .end

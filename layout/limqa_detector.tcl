@@ -281,6 +281,35 @@ proc limqa_detector_draw {outdir} {
     detector_bottom_pin rin_p 3.0 [dict get $above_r rin_p] $ck_y
     detector_bottom_pin rin_n 14.0 [dict get $above_r rin_n] $ck_y
 
+    # Gate bias resistors left of the cluster, so the gate and rin nets stay short: xrg_p and
+    # xrg_n in four 25 um segments with both ends at the top, beside the gate tracks, and xrk_p
+    # and xrk_n in five 20 um segments with their rin ends at the bottom, beside the rin tracks.
+    # Their vgate ends meet an m3 strip that runs down to the bias row's vgate track.
+    set strip_x -9.9
+    set gate_bank_x -8.0
+    set gate_bank_y [expr {[dict get $above1 gate_p] - 0.9 - 27.025}]
+    detector_place gate_bank $gate_bank_x $gate_bank_y sky130_fd_pr__res_high_po_0p35 l 25 nx 8 guard 0
+    set vgate_top [expr {[dict get $above1 gate_p] - 0.9}]
+    foreach {net first} {gate_p 0 gate_n 4} {
+        lassign [detector_serpentine $gate_bank_x $gate_bank_y 25 $first 4] far near
+        detector_head_pin vgate_left $far $vgate_top
+        detector_head_pin $net $near [dict get $above1 $net]
+    }
+    detector_point vgate_left $vgate_top $strip_x
+    detector_via2 $strip_x $vgate_top
+
+    set rin_bank_x -18.5
+    set rin_bank_y [expr {[dict get $above_r rin_p] - 0.5}]
+    detector_place rin_bank $rin_bank_x $rin_bank_y sky130_fd_pr__res_high_po_0p35 l 20 nx 10 guard 0
+    set vgate_low [expr {$rin_bank_y + 20 + 3.1}]
+    foreach {net first} {rin_p 0 rin_n 5} {
+        lassign [detector_serpentine $rin_bank_x $rin_bank_y 20 $first 5] far near
+        detector_head_pin vgate_left $far $vgate_low
+        detector_head_pin $net $near [dict get $above_r $net]
+    }
+    detector_point vgate_left $vgate_low $strip_x
+    detector_via2 $strip_x $vgate_low
+
     # Mirror array of nbias units (8/1): b the beta multiplier's wide side, a its diode, 1 and
     # 2 the tails, s the start-up sink, r the rectifier sink and v the gate bias replica
     set units {
@@ -317,6 +346,9 @@ proc limqa_detector_draw {outdir} {
     set y [expr {[dict get $above det_en_b] - 0.55 - [detector_row_top $items p]}]
     set below [detector_tracks {vdd nbias pbias vgate kick vcomp pcomp} [expr {$y - 0.6}] -$pitch]
     set right_b [detector_row bias_p p 0 $y 0.3 $items $below $above]
+    detector_point vgate [dict get $below vgate] $strip_x
+    detector_via2 $strip_x [dict get $below vgate]
+    detector_paint m3 [expr {$strip_x - 0.2}] [dict get $below vgate] [expr {$strip_x + 0.2}] $vgate_top
     set y_next [expr {[dict get $below pcomp] - 1.2}]
 
     # Comparator loads, common-centroid with dummies, then the logic PMOS. The auto-zero
@@ -358,9 +390,9 @@ proc limqa_detector_draw {outdir} {
     set rows_right [expr {max($cluster_right, $right_m, $right_b, $right_w, $right_n, 25.0) + 1.0}]
 
     # passives right of the channel, placed once the channel's width is known
-    set local {out1_p out1_n out2_p out2_n stack}
+    set local {out1_p out1_n out2_p out2_n gate_p gate_n rin_p rin_n vgate_left stack}
     set ports {tank_p tank_n det_en az det ibias vdd vss}
-    set passive_nets {sense vdd vgate gate_p gate_n rin_p rin_n rect az_local degen}
+    set passive_nets {sense vdd vgate rect az_local degen}
     set counts [dict create]
     dict for {key xs} $detector_lines {
         dict incr counts [lindex $key 0]
@@ -384,22 +416,8 @@ proc limqa_detector_draw {outdir} {
     }
     set px [expr {$edge + 1.5}]
 
-    # The four 100 kOhm gate bias resistors, ten 10 um segments each in one array. The
-    # passives reach the channel on m4 lines, above the rows' m2 lines.
+    # the passives reach the channel on m4 lines, above the rows' m2 lines
     set bank_y [expr {$top_edge - 14.16}]
-    detector_place bias_bank $px $bank_y sky130_fd_pr__res_high_po_0p35 l 10 nx 40 guard 0
-    set head_top [expr {$bank_y + 13.5}]
-    set vgate_y [expr {$bank_y + 9.1}]
-    set k 0
-    foreach net {gate_p gate_n rin_p rin_n} {
-        lassign [detector_serpentine $px $bank_y 10 [expr {10*$k}] 10] first last
-        set y [expr {$bank_y + 13.1 - 1.0*$k}]
-        detector_paint m1 [expr {$first - 0.125}] [expr {$y - 0.3}] [expr {$first + 0.125}] $head_top
-        detector_head_pin $net $first $y m4
-        detector_paint m1 [expr {$last - 0.125}] [expr {$vgate_y - 0.3}] [expr {$last + 0.125}] $head_top
-        detector_head_pin vgate $last $vgate_y m4
-        incr k
-    }
 
     # degeneration resistor beside the bank
     set degen_x [expr {$px + 34.0}]
