@@ -73,7 +73,7 @@ proc detector_tracks {nets start step} {
 # One row of devices with their diffusion bottoms on y, left to right from x. An item is
 # {tap NET} or {w l source drain gate}. Below and above map each net to its track height.
 # Returns the right edge.
-proc detector_row {name kind x y gap items below above} {
+proc detector_row {name kind x y gap items below above {contacts 100}} {
     global detector_count
     set height 0.5
     foreach item $items {
@@ -102,11 +102,11 @@ proc detector_row {name kind x y gap items below above} {
         if {$kind eq "p"} {
             detector_box [expr {$cursor - 0.18}] [expr {$y - 0.31}] [expr {$cursor - 0.18}] [expr {$y - 0.31}]
             magic::gencell sky130::sky130_fd_pr__pfet_01v8 ${name}_$detector_count w $w l $l nf 1 guard 0 \
-                topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
+                topc 1 botc 0 viasrc $contacts viadrn $contacts viagate 100
         } else {
             detector_box $cursor [expr {$y - 0.13}] $cursor [expr {$y - 0.13}]
             magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_$detector_count w $w l $l nf 1 guard 0 \
-                topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
+                topc 1 botc 0 viasrc $contacts viadrn $contacts viagate 100
         }
         foreach {net stub} [list $source [expr {$cursor + 0.145}] $drain [expr {$cursor + 0.435 + $l}]] {
             set track [dict get $below $net]
@@ -231,35 +231,38 @@ proc limqa_detector_draw {outdir} {
     set stage2 [list {tap vss} $dummy {3.125 0.15 tail2 out2_n out1_p} {3.125 0.15 tail2 out2_p out1_n} \
                     {3.125 0.15 tail2 out2_p out1_n} {3.125 0.15 tail2 out2_n out1_p} $dummy {tap vss}]
 
-    set above1 [detector_tracks {vdd vss gate_n gate_p} [expr {$cin_y - 1.8}] -$pitch]
+    set above1 [detector_tracks {vdd gate_n vss gate_p} [expr {$cin_y - 1.8}] -$pitch]
     set y1 [expr {[dict get $above1 gate_p] - 0.55 - [detector_row_top $stage1 n]}]
     set shared [detector_tracks {tail1 vss out1_n out1_p} [expr {$y1 - 0.6}] -1.0]
     set y2 [expr {[dict get $shared out1_p] - 0.55 - [detector_row_top $stage2 n]}]
     set below2 [detector_tracks {tail2 vss out2_n out2_p} [expr {$y2 - 0.6}] -1.0]
-    set right1 [detector_row pair1 n $pair_x $y1 $pair_gap $stage1 $shared $above1]
-    set right2 [detector_row pair2 n [expr {$pair_x + $shift}] $y2 $pair_gap $stage2 $below2 $shared]
+    set right1 [detector_row pair1 n $pair_x $y1 $pair_gap $stage1 $shared $above1 +30]
+    set right2 [detector_row pair2 n [expr {$pair_x + $shift}] $y2 $pair_gap $stage2 $below2 $shared +30]
 
-    # Loads beside the pairs, each on its own out track at the bottom, tied to the vdd track
-    # above the first row along m1 from their top ends
+    # Loads beside the pairs, interleaved (out1_p, out2_p, out1_n, out2_n) so the two sides of
+    # a stage do not face each other, each on its own out track at the bottom. The second
+    # stage's loads reach the vdd track above the first row on m1 from their top ends.
     set load_x [expr {max($right1, $right2) + 1.0}]
-    foreach {stage tracks x_cell} [list 1 $shared $load_x 2 $below2 [expr {$load_x + 2.0}]] {
+    set vdd_y [dict get $above1 vdd]
+    set k 0
+    foreach net {out1_p out2_p out1_n out2_n} {
+        set tracks [expr {[string match out1* $net] ? $shared : $below2}]
+        set stage [string index $net 3]
         set head [expr {min([dict get $tracks out${stage}_n], [dict get $tracks out${stage}_p]) - 0.3}]
-        detector_place load$stage $x_cell $head sky130_fd_pr__res_high_po_0p35 l 6.4 nx 2 guard 0
-        set top_head [expr {$head + 6.4 + 4.13}]
-        foreach {net dx} [list out${stage}_p 0 out${stage}_n 0.83] {
-            set x [expr {$x_cell + 0.175 + $dx}]
-            detector_head_pin $net $x [dict get $tracks $net]
-        }
+        set x_cell [expr {$load_x + 0.83*$k}]
         set x [expr {$x_cell + 0.175}]
-        detector_paint m1 [expr {$x - 0.125}] [expr {$top_head - 0.5}] [expr {$x + 0.955}] $top_head
-        set vdd_y [dict get $above1 vdd]
-        detector_paint m1 [expr {$x + 0.29}] [expr {$top_head - 0.5}] [expr {$x + 0.54}] $vdd_y
-        detector_head_pin vdd [expr {$x + 0.415}] $vdd_y
+        detector_place load_$net $x_cell $head sky130_fd_pr__res_high_po_0p35 l 6.4 guard 0
+        detector_head_pin $net $x [dict get $tracks $net]
+        if {$stage == 2} {
+            detector_paint m1 [expr {$x - 0.125}] [expr {$head + 6.4 + 3.6}] [expr {$x + 0.125}] $vdd_y
+        }
+        detector_head_pin vdd $x $vdd_y
+        incr k
     }
-    set cluster_right [expr {$load_x + 2.0 + 1.18}]
+    set cluster_right [expr {$load_x + 3.5}]
 
     # input MIM bottom plates down to the gate tracks
-    foreach {net box x} [list gate_p $cin_p [expr {$pair_x + 1.5}] gate_n $cin_n [expr {$pair_x + 9.0}]] {
+    foreach {net box x} [list gate_p $cin_p [expr {$pair_x + 3.5}] gate_n $cin_n [expr {$pair_x + 9.0}]] {
         detector_bottom_pin $net $x [dict get $above1 $net] [lindex $box 1]
     }
 
@@ -274,7 +277,7 @@ proc limqa_detector_draw {outdir} {
     # rectifier
     set rect_items [list {tap vss} {2 0.15 vss vss vss} {2 0.15 rect vdd rin_p} {2 0.15 rect vdd rin_n} \
                         {2 0.15 vss vss vss} {tap vss}]
-    set above_r [detector_tracks {vss rin_n rin_p} [expr {$ck_y - 0.8}] -$pitch]
+    set above_r [detector_tracks {rin_n vss rin_p} [expr {$ck_y - 0.8}] -$pitch]
     set yr [expr {[dict get $above_r rin_p] - 0.55 - [detector_row_top $rect_items n]}]
     set below_r [detector_tracks {rect vdd vss} [expr {$yr - 0.6}] -$pitch]
     set right_r [detector_row rectifier n [expr {$pair_x + 1.0}] $yr 0.3 $rect_items $below_r $above_r]
@@ -287,9 +290,9 @@ proc limqa_detector_draw {outdir} {
     # Their vgate ends meet an m3 strip that runs down to the bias row's vgate track.
     set strip_x -9.9
     set gate_bank_x -8.0
-    set gate_bank_y [expr {[dict get $above1 gate_p] - 0.9 - 27.025}]
+    set gate_bank_y [expr {[dict get $above1 gate_p] - 0.5 - 27.025}]
     detector_place gate_bank $gate_bank_x $gate_bank_y sky130_fd_pr__res_high_po_0p35 l 25 nx 8 guard 0
-    set vgate_top [expr {[dict get $above1 gate_p] - 0.9}]
+    set vgate_top [dict get $above1 vss]
     foreach {net first} {gate_p 0 gate_n 4} {
         lassign [detector_serpentine $gate_bank_x $gate_bank_y 25 $first 4] far near
         detector_head_pin vgate_left $far $vgate_top
@@ -432,21 +435,26 @@ proc limqa_detector_draw {outdir} {
     detector_top_pin rect [expr {$px + 0.7}] [expr {$cr_y - 1.0}] [expr {$cr_y + 0.6}] m4
     detector_bottom_pin vss [expr {$px + 15.0}] [expr {$cr_y - 2.0}] $cr_y m4
 
-    # Threshold capacitors side by side: xcc as four 20 um units with their bottom plates
-    # (sense) in one m3 sheet, and xcth at its right edge on the same sheet
+    # Threshold capacitors side by side: xcc as ten 20 um units in two columns with their
+    # bottom plates (sense) in one m3 sheet, and xcth at the sheet's lower right corner, so the
+    # az_local strap stays short
     set cc_side 20
+    set cc_rows 5
     set unit_w [expr {$cc_side + 1.86}]
     set unit_h [expr {$cc_side + 0.4}]
-    set cc_y [expr {$cr_y - 5.0 - 2*$unit_h - 1.0}]
-    set units_xy [list 0 0 [expr {$unit_w + 1.0}] 0 0 [expr {$unit_h + 1.0}] [expr {$unit_w + 1.0}] [expr {$unit_h + 1.0}]]
+    set cc_y [expr {$cr_y - 5.0 - $cc_rows*($unit_h + 1.0)}]
+    set units_xy {}
+    for {set row 0} {$row < $cc_rows} {incr row} {
+        lappend units_xy 0 [expr {$row*($unit_h + 1.0)}] [expr {$unit_w + 1.0}] [expr {$row*($unit_h + 1.0)}]
+    }
     set k 1
     foreach {ux uy} $units_xy {
         detector_mim cc_$k [expr {$px + $ux}] [expr {$cc_y + $uy}] $cc_side
         incr k
     }
-    detector_paint m3 $px $cc_y [expr {$px + 2*$unit_w + 1.0}] [expr {$cc_y + 2*$unit_h + 1.0}]
+    detector_paint m3 $px $cc_y [expr {$px + 2*$unit_w + 1.0}] [expr {$cc_y + $cc_rows*($unit_h + 1.0) - 1.0}]
     set th_x [expr {$px + 2*$unit_w + 1.0}]
-    set th_y [expr {$cc_y + $unit_h - 1.7}]
+    set th_y [expr {$cc_y + 0.5}]
     detector_mim cth [expr {$th_x + 0.6}] $th_y 2
     detector_paint m3 [expr {$th_x - 0.1}] $th_y [expr {$th_x + 0.7}] [expr {$th_y + 2.4}]
 
