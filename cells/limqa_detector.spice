@@ -61,18 +61,12 @@ xcr rect vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF against the 1.8 GHz r
 * threshold
 * While az is high the comparator input settles at its trip point. The falling az edge then
 * pulls it down by vdd*cth/(total), so rect must rise by vdd*cth/cc before det goes high.
-xcc_1 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF, sets the threshold with xcth
-xcc_2 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_3 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_4 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_5 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_6 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_7 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_8 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_9 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcc_10 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a tenth of 8 pF
-xcth az_local sense sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 8 fF, the kit's smallest MIM, 1.8 mV at rect before the wiring on sense
-xmaz sense az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the 2.1 pF node within one cycle at ss, injects under 1 mV
+xcc_1 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF, sets the threshold with xcth
+xcc_2 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF
+xcc_3 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF
+xcc_4 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF
+xcth az_local sense sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 $ 3.6 fF, 2.0 mV at rect before the wiring on sense
+xmaz sense az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles sense within the first auto-zero, injects under 1 mV
 * The PMOS half keeps the switch on at ss and 1.62 V, where the trip point sits too near vdd
 * for the NMOS alone. Its well follows amp1 only while az is high, so it has no body effect
 * there, and goes to vdd for the hold. A well left on amp1 forward-biases the junction on

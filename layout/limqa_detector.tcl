@@ -150,8 +150,8 @@ proc detector_place {name x y device args} {
 }
 
 # MIM with its plate's lower left corner at x y. Returns its m3 box.
-proc detector_mim {name x y side} {
-    detector_place $name $x $y sky130_fd_pr__cap_mim_m3_1 w $side l $side
+proc detector_mim {name x y side args} {
+    detector_place $name $x $y sky130_fd_pr__cap_mim_m3_1 w $side l $side {*}$args
     return [list $x $y [expr {$x + $side + 1.86}] [expr {$y + $side + 0.4}]]
 }
 
@@ -435,11 +435,11 @@ proc limqa_detector_draw {outdir} {
     detector_top_pin rect [expr {$px + 0.7}] [expr {$cr_y - 1.0}] [expr {$cr_y + 0.6}] m4
     detector_bottom_pin vss [expr {$px + 15.0}] [expr {$cr_y - 2.0}] $cr_y m4
 
-    # Threshold capacitors side by side: xcc as ten 20 um units in two columns with their
+    # Threshold capacitors side by side: xcc as four 20 um units in two columns with their
     # bottom plates (sense) in one m3 sheet, and xcth at the sheet's lower right corner, so the
     # az_local strap stays short
     set cc_side 20
-    set cc_rows 5
+    set cc_rows 2
     set unit_w [expr {$cc_side + 1.86}]
     set unit_h [expr {$cc_side + 0.4}]
     set cc_y [expr {$cr_y - 5.0 - $cc_rows*($unit_h + 1.0)}]
@@ -455,8 +455,9 @@ proc limqa_detector_draw {outdir} {
     detector_paint m3 $px $cc_y [expr {$px + 2*$unit_w + 1.0}] [expr {$cc_y + $cc_rows*($unit_h + 1.0) - 1.0}]
     set th_x [expr {$px + 2*$unit_w + 1.0}]
     set th_y [expr {$cc_y + 0.5}]
-    detector_mim cth [expr {$th_x + 0.6}] $th_y 2
-    detector_paint m3 [expr {$th_x - 0.1}] $th_y [expr {$th_x + 0.7}] [expr {$th_y + 2.4}]
+    # The generator stops at 2 um by default, while the rules allow a 1 um MIM
+    detector_mim cth [expr {$th_x + 0.6}] $th_y 1.2 wmin 1.2 lmin 1.2
+    detector_paint m3 [expr {$th_x - 0.1}] $th_y [expr {$th_x + 0.7}] [expr {$th_y + 1.6}]
 
     # top plates (rect) joined on m4 straps below the sheet
     set half [expr {$cc_side/2.0}]
