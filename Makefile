@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 MODES := narrow wide
 CODES := auto $(shell seq 0 31)
 
-DRAWN := limqa_negm limqa_capbank limqa_gain limqa_buffer limqa_bias
+DRAWN := limqa_negm limqa_capbank limqa_gain limqa_buffer limqa_detector limqa_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: deps rtl layout layout_png drc lvs pex sim sweep model cal recal flow datasheet check test signoff pending
@@ -92,7 +92,7 @@ flow: deps
 # doc/datasheet.md and its curves, from the last signoff run and the model. The run's results are
 # checked before anything is installed or drawn, so a fresh clone hears at once what to run first.
 datasheet:
-	@for config in limqa limqa_negm limqa_capbank; do \
+	@for config in limqa limqa_negm limqa_capbank limqa_gain limqa_buffer limqa_detector limqa_bias; do \
 	  for file in spec/values.csv report.json; do \
 	    test -f build/signoff/$$config/$$file || { \
 	      echo "make datasheet: build/signoff/$$config/$$file is missing. Run make signoff first" \

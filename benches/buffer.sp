@@ -1,6 +1,6 @@
 LIMQA buffer: differential gain into the mixer load at 915 MHz
 .include $ROOT/cells/limqa_buffer.spice
-.option klu pivrel=0.1
+.option klu pivrel=1
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u

@@ -1,6 +1,6 @@
 LIMQA gain stage: gm/ID of each input side at its own bias
 .include $ROOT/cells/limqa_gain.spice
-.option klu pivrel=0.1
+.option klu pivrel=1
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u

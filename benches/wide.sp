@@ -5,7 +5,7 @@ vsrc_p src_drive_p 0 dc 0 ac 0.5
 vsrc_n src_drive_n 0 dc 0 ac 0.5 180
 rsrc_p src_drive_p src_p 50
 rsrc_n src_drive_n src_n 50
-.option klu pivrel=0.1
+.option klu pivrel=1
 
 .control
 ac lin 2081 700e6 1220e6

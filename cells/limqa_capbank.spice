@@ -25,8 +25,8 @@ xsegment6 tap5 level vss sky130_fd_pr__res_high_po W=0.35 L=53.5
 * fixed part
 * Trimmed on the extracted core, so that code 0 sits above and code 15 below 915 MHz at every corner.
 * Two MIMs in antiparallel keep the plate parasitics the same on both tank nets.
-xfixed_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=13.22 L=13.22
-xfixed_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 W=13.22 L=13.22
+xfixed_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=12.76 L=12.76
+xfixed_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 W=12.76 L=12.76
 
 * drive rail, off level and foot, twenty equal segments
 * The drivers run from 19/20 of vdd (1.88 V at ff), so an on switch keeps about 0.1 V of room

@@ -6,7 +6,9 @@ fix that went in. Block figures come from the block testbenches under
 ``benches/blocks`` run with ``tools/blocksim``, and core figures from ``make
 sim``, ``signoff sim`` or the bench scripts. Entries up to the first core
 calibration are on the schematic. From the drawing of limqa_negm and
-limqa_capbank on, a figure says whether it comes from their extraction.
+limqa_capbank on, a figure says whether it comes from their extraction, and
+from the drawing of the other four blocks on every core figure is on the
+extracted core.
 
 Gain stage
 ----------
@@ -30,6 +32,26 @@ Noise figure above the plan's estimate
    reached only 4.5 dB and doubled the gate capacitance, so L = 0.25 µm was
    kept. The limit is 7 dB.
 
+Drawn input pair could not be built from shared-drain pairs
+   Two fingers that share a drain strip must belong to the same side, so a
+   side of 33 fingers cannot be built from such pairs alone. The pair was
+   re-split into 32 fingers of 3.3 µm at the same total width, and the
+   replica stays a 33rd of a side.
+
+Drawn pair 14 µA below the schematic
+   In the first extraction each input side drew 322 µA against 336 µA in
+   the schematic. The pair's sources returned to vss through the guard
+   ring's metal 1 and sat 2 mV above the replica's source. A centre metal 3
+   strap now ties both rows' source bands to the vss port, the offset fell
+   to 0.4 mV and the sides draw 333 µA (gm/ID 17.26 at tt on the
+   extraction with resistance).
+
+Input gate resistance of 26 Ω a side
+   Each input finger was contacted at one end only, which raised the WIDE
+   noise figure. Poly straps now join each unit's gates at both ends, and
+   the extracted resistance from the input pin to the 32 gates is 14.5 Ω a
+   side (noise figure 4.86 dB at tt on the drawn core).
+
 Buffer and bias
 ---------------
 
@@ -49,6 +71,17 @@ Bias outputs 5.7% low at ss
    device and the outputs at other drain voltages than their diodes. Wider
    PMOS devices and L = 8 µm on the NMOS reference and turn-around bring the
    worst error to 2.1%.
+
+Follower gate resistance of 174 Ω
+   The generator contacts each 4 µm follower finger at one end, which gave
+   174 Ω from the tank pad to the gates. Poly bars along both ends of the
+   fingers bring it to 105 Ω at 0.017 dB of gain (−2.23 dB at tt on the
+   extraction with resistance). Ten 2 µm fingers gave 55 Ω but lost 0.15 dB.
+
+Buffer tail centroids 0.26 µm apart
+   With 25 units a side, no three-row pattern symmetric about the diode puts
+   both tails' centroids on it. The outer rows now match and the middle row
+   is balanced about the diode, so both centroids sit on it exactly.
 
 Negative-gm cell
 ----------------

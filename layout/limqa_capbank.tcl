@@ -1,7 +1,7 @@
 # LIMQA capacitor bank, limqa_capbank, from the kit's device generators
 
 # fixed MIM side (W = L), the same as xfixed_p and xfixed_n in the schematic
-set capbank_fixed_side 13.22
+set capbank_fixed_side 12.76
 
 namespace eval capbank {
     variable unit_side 4.77

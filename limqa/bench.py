@@ -15,10 +15,11 @@ SWEEP = (800e6, 1060e6, 521)
 FIT_SPAN = 0.04
 # trapezoidal RF transients at 40 points a 915 MHz cycle or more
 MAX_STEP = "27p"
-# KLU in every AC and transient run of the core, whose bank comes with its resistance.
-# Never in .noise, which KLU breaks. KLU's default pivot threshold lets Newton take about
-# 19 iterations a point on the bank's resistor network at some codes; pivrel=0.1 keeps it near 2.
-SOLVER = ".option klu pivrel=0.1\n"
+# KLU in every AC and transient run of the core, whose blocks come with their extraction.
+# Never in .noise, which KLU breaks. With a loose pivot threshold Newton takes many
+# iterations a point at some codes (19 on the bank's network at the default, and the drawn
+# core's narrow calibration at ss crawled at pivrel=0.1), so KLU pivots on every column.
+SOLVER = ".option klu pivrel=1\n"
 
 # The core goes first in every deck, so every run of a bench draws the same mismatch.
 CORE = ("xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref "

@@ -31,7 +31,12 @@ CONFIGS = {
     "limqa": ["signoff/limqa.limits.toml", "signoff/limqa.toml"],
     "limqa_negm": ["signoff/limqa_negm.limits.toml"],
     "limqa_capbank": ["signoff/limqa_capbank.limits.toml"],
+    "limqa_gain": ["signoff/limqa_gain.limits.toml"],
+    "limqa_buffer": ["signoff/limqa_buffer.limits.toml"],
+    "limqa_detector": ["signoff/limqa_detector.limits.toml"],
+    "limqa_bias": ["signoff/limqa_bias.limits.toml"],
 }
+LAYOUTS = ("limqa_gain", "limqa_negm", "limqa_capbank", "limqa_buffer", "limqa_detector", "limqa_bias")
 VALUE_COLUMNS = ("row", "where", "value", "unit")
 UNITS = {"us": "µs", "uS": "µS", "uA": "µA", "codes": "codes"}
 Q_WINDOW = (40, 150)
@@ -42,8 +47,10 @@ RUN_FOLDER = ROOT / "build" / "datasheet"
 # bench of a row's figure to the view it was simulated in
 BENCH_VIEWS = {
     "system": "extracted", "narrow": "extracted", "wide": "extracted", "noise": "extracted",
-    "detector": "schematic", "startup": "schematic",
+    "detector": "limqa_detector extracted", "startup": "limqa_bias, limqa_detector extracted",
     "negm": "limqa_negm extracted", "capbank": "limqa_capbank extracted with resistance",
+    "gain": "limqa_gain extracted with resistance", "buffer": "limqa_buffer extracted with resistance",
+    "bias": "limqa_bias extracted",
     "logic": "RTL", "flow": "stock flow", "model": "model",
 }
 ROW_VIEWS = {"model_gain": "model vs extracted", "model_cal_code": "model vs extracted",
@@ -697,8 +704,8 @@ def current_text(run):
     return f"""## Supply current
 
 The supply current is taken from the whole-circuit transient after calibration, with the calibration
-logic in the loop, on the extracted core at tt. The detector's own current is from its bench on the
-schematic with det_en high. Its preamplifier and rectifier stay biased in every mode, so most of it
+logic in the loop, on the extracted core at tt. The detector's own current is from its bench on its
+extraction with det_en high. Its preamplifier and rectifier stay biased in every mode, so most of it
 is part of both the NARROW and the WIDE current.
 
 {table(["current", "tt", "ss", "ff"], rows)}
@@ -765,9 +772,10 @@ below it. In WIDE mode the slices are off, and the tank runs at its own Q for ac
 
 Each line is a row of the specification or one of our own rows, at the corners tt (1.8 V, 27 °C),
 ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors
-low). The view says what was simulated. "extracted" means limqa_negm from its capacitance extraction
-and limqa_capbank from its extraction with resistance, each as the lighter copy that `make pex`
-writes, with the gain stage, buffer, detector and bias as schematic, and "model" is the Python model
+low). The view says what was simulated. "extracted" means every block from its extraction, as the
+lighter copy that `make pex` writes, the bank with its resistance network and the gain stage and
+buffer with one effective series resistor on each RF net, joined by the core's estimated route and
+wire loads. A block's own rows come from its full extraction, and "model" is the Python model
 fitted from block simulations. A row with several values at a corner (code steps,
 mismatch samples at tt) shows their range. Stretch rows gate nothing.
 
@@ -824,17 +832,38 @@ the calibration.
 
 ### Layout
 
+Every block is drawn in Magic Tcl from the PDK's device generators, one script a block, and rendered
+here from its GDS. The core joins them as the floorplan note sketches.
+
+![limqa_gain layout](limqa_gain-layout.png)
+
+limqa_gain, with the input pair and the cascodes each in one common-centroid row pair between dummy
+fingers, the tank buses on metal 4 along the top edge and the bias MIMs on either side.
+
 ![limqa_negm layout](limqa_negm-layout.png)
 
-limqa_negm, drawn in Magic Tcl from the PDK's device generators, with the cross-coupled pair as one
-common-centroid array between dummy rows inside a vss tap ring, and the tail rows point-symmetric
-about the reference diode. Rendered from the drawn GDS.
+limqa_negm, with the cross-coupled pair as one common-centroid array between dummy rows inside a vss
+tap ring, and the tail rows point-symmetric about the reference diode.
 
 ![limqa_capbank layout](limqa_capbank-layout.png)
 
-limqa_capbank, drawn in Magic Tcl, with its MIM units in a common-centroid arrangement, switches of
-two half-width devices contacted along the whole strip, and the tank buses on metal 4 and 5 fed from
-the middle. Rendered from the drawn GDS.
+limqa_capbank, with its MIM units in a common-centroid arrangement, switches of two half-width devices
+contacted along the whole strip, and the tank buses on metal 4 and 5 fed from the middle.
+
+![limqa_buffer layout](limqa_buffer-layout.png)
+
+limqa_buffer, with the two followers mirrored about the axis between the tank pads and the tail
+mirror rows centred on its diode.
+
+![limqa_detector layout](limqa_detector-layout.png)
+
+limqa_detector, with the preamplifier pairs and the comparator input common-centroid between dummies,
+the threshold capacitors side by side, and the bias resistors beside the preamplifier.
+
+![limqa_bias layout](limqa_bias-layout.png)
+
+limqa_bias, with the NMOS reference and turn-around cross-coupled in a tap ring and the PMOS diode and
+its four outputs in one common-centroid row in one n-well.
 """
     (DOC / "datasheet.md").write_text(unwrap(text))
 
@@ -859,7 +888,7 @@ def main():
     require_run(args.signoff)
     run = Run(args.signoff)
     run_name = args.run or default_run_name(args.signoff)
-    for picture in ("limqa_negm-layout.png", "limqa_capbank-layout.png"):
+    for picture in (f"{cell}-layout.png" for cell in LAYOUTS):
         if not (DOC / picture).exists():
             raise DatasheetError(f"doc/{picture} is missing (make layout_png renders it)")
     results = run.results()
