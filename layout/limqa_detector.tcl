@@ -422,51 +422,47 @@ proc limqa_detector_draw {outdir} {
     # the passives reach the channel on m4 lines, above the rows' m2 lines
     set bank_y [expr {$top_edge - 14.16}]
 
-    # degeneration resistor beside the bank
-    set degen_x [expr {$px + 34.0}]
-    set degen_y [expr {$bank_y - 2.5}]
+    # degeneration resistor above the hold MIM
+    set degen_x [expr {$px + 1.0}]
+    set degen_y [expr {$bank_y + 0.5}]
     detector_place degen $degen_x $degen_y sky130_fd_pr__res_high_po_0p35 l 6.3 guard 0
     detector_head_pin vss [expr {$degen_x + 0.175}] [expr {$degen_y + 9.3}] m4
     detector_head_pin degen [expr {$degen_x + 0.175}] [expr {$degen_y + 1.0}] m4
 
-    # rectifier hold MIM under the bank
+    # rectifier hold MIM
     set cr_y [expr {$bank_y - 2.0 - 14.4}]
     set cr [detector_mim cr $px $cr_y 14]
     detector_top_pin rect [expr {$px + 0.7}] [expr {$cr_y - 1.0}] [expr {$cr_y + 0.6}] m4
     detector_bottom_pin vss [expr {$px + 15.0}] [expr {$cr_y - 2.0}] $cr_y m4
 
-    # Threshold capacitors side by side: xcc as four 20 um units in two columns with their
+    # Threshold capacitors side by side: xcc as four 20 um units in a column with their
     # bottom plates (sense) in one m3 sheet, and xcth at the sheet's lower right corner, so the
     # az_local strap stays short
     set cc_side 20
-    set cc_rows 2
+    set cc_rows 4
     set unit_w [expr {$cc_side + 1.86}]
     set unit_h [expr {$cc_side + 0.4}]
     set cc_y [expr {$cr_y - 5.0 - $cc_rows*($unit_h + 1.0)}]
     set units_xy {}
     for {set row 0} {$row < $cc_rows} {incr row} {
-        lappend units_xy 0 [expr {$row*($unit_h + 1.0)}] [expr {$unit_w + 1.0}] [expr {$row*($unit_h + 1.0)}]
+        lappend units_xy 0 [expr {$row*($unit_h + 1.0)}]
     }
     set k 1
     foreach {ux uy} $units_xy {
         detector_mim cc_$k [expr {$px + $ux}] [expr {$cc_y + $uy}] $cc_side
         incr k
     }
-    detector_paint m3 $px $cc_y [expr {$px + 2*$unit_w + 1.0}] [expr {$cc_y + $cc_rows*($unit_h + 1.0) - 1.0}]
-    set th_x [expr {$px + 2*$unit_w + 1.0}]
+    detector_paint m3 $px $cc_y [expr {$px + $unit_w}] [expr {$cc_y + $cc_rows*($unit_h + 1.0) - 1.0}]
+    set th_x [expr {$px + $unit_w}]
     set th_y [expr {$cc_y + 0.5}]
     # The generator stops at 2 um by default, while the rules allow a 1 um MIM
     detector_mim cth [expr {$th_x + 0.6}] $th_y 1.2 wmin 1.2 lmin 1.2
     detector_paint m3 [expr {$th_x - 0.1}] $th_y [expr {$th_x + 0.7}] [expr {$th_y + 1.6}]
 
-    # top plates (rect) joined on m4 straps below the sheet
+    # top plates (rect) joined on one m4 strap down the column
     set half [expr {$cc_side/2.0}]
-    foreach {ux uy} $units_xy {
-        set x [expr {$px + $ux + $half}]
-        detector_paint m4 [expr {$x - 0.5}] [expr {$cc_y - 1.4}] [expr {$x + 0.5}] [expr {$cc_y + $uy + $half}]
-    }
-    detector_paint m4 [expr {$px + $half - 0.5}] [expr {$cc_y - 1.9}] [expr {$px + $unit_w + 1.0 + $half + 0.5}] \
-        [expr {$cc_y - 1.4}]
+    set x [expr {$px + $half}]
+    detector_paint m4 [expr {$x - 0.5}] [expr {$cc_y - 1.4}] [expr {$x + 0.5}] [expr {$cc_y + [lindex $units_xy end] + $half}]
 
     # sense nearest the sheet, then rect, so rect shields sense from az_local
     detector_bottom_pin sense [expr {$px + 0.3}] [expr {$cc_y - 2.5}] $cc_y m4
