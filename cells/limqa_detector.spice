@@ -32,15 +32,19 @@ xrg_n vgate gate_n vss sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kOhm, 5 uS d
 
 * The preamplifier and rectifier stay biased with det_en low, so the tank sees the same load in
 * NARROW as during calibration and rect does not step when the comparator is enabled.
-xm1p out1_n gate_p tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ moderate inversion at 30 uA
-xm1n out1_p gate_n tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ moderate inversion at 30 uA
+xm1p_a out1_n gate_p tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ half of 6.25, moderate inversion at 30 uA
+xm1p_b out1_n gate_p tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ the other half, at the far end of the pair
+xm1n_a out1_p gate_n tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ half of 6.25, moderate inversion at 30 uA
+xm1n_b out1_p gate_n tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ the other half, in the middle of the pair
 xm1t tail1 nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five units
 xr1p vdd out1_p vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ 7.3 kOhm, 0.22 V drop
 xr1n vdd out1_n vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ 7.3 kOhm, 0.22 V drop
 
 * stage 2
-xm2p out2_n out1_p tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ as stage 1
-xm2n out2_p out1_n tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ as stage 1
+xm2p_a out2_n out1_p tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ as stage 1
+xm2p_b out2_n out1_p tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ as stage 1
+xm2n_a out2_p out1_n tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ as stage 1
+xm2n_b out2_p out1_n tail2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ as stage 1
 xm2t tail2 nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five units
 xr2p vdd out2_p vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ as stage 1
 xr2n vdd out2_n vss sky130_fd_pr__res_high_po W=0.35 L=6.4 $ as stage 1
