@@ -2,7 +2,7 @@
 
 # Rows of kit devices with source and drain tracks below and gate tracks above, all on m2.
 # A net with more than one track, pin or port gets an m3 bus in the channel right of the rows,
-# and the MIMs and long resistors sit right of the channel. The preamplifier outputs never
+# and the threshold and hold MIMs sit right of the channel. The preamplifier outputs never
 # reach the channel: the two pair rows share the out1 tracks, and the out2 tracks run only to
 # the loads and the coupling MIMs below them.
 set detector_pitch 0.7
@@ -187,7 +187,8 @@ proc detector_head_pin {net x y {layer m2}} {
 }
 
 # Serpentine of n segments of length l at pitch 0.83 from segment first, joined at alternate
-# ends, so both ends come out at the top. Returns the x of the first and last segment.
+# ends starting at the bottom, so an even n has both ends at the top and an odd n ends at the
+# bottom. Returns the x of the first and last segment.
 proc detector_serpentine {x0 y0 l first n} {
     set bottom [expr {$y0 + 0.03}]
     set top [expr {$y0 + $l + 4.13}]
