@@ -14,7 +14,7 @@ from limqa.spice import ROOT, Setup, SimError
 
 KICK_NS = 10
 # long enough to see a ring that decays within the 1 us limit fall to 1%
-RECORD_US = 1.2
+RECORD_US = 1.05
 
 
 def kick_body(setup, tail, cap):

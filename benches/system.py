@@ -13,14 +13,16 @@ from limqa.spice import ROOT, Setup, SimError
 
 # timeline in ns
 RAMP = 500
-RESET = 1500
+# The detector's loop carries 90% of its current before the ramp ends (startup bench),
+# so the logic leaves reset 0.5 us after the ramp.
+RESET = 1000
 CAL_DONE = RESET + (bench.CAL_CYCLES + 3) * bench.CLOCK_NS
 TONE = CAL_DONE + 100
-# the envelope settles with 2Q/w0, 52 ns at Q of 150, so 400 ns leaves 0.004 dB
-GAIN_WINDOW = (TONE + 400, TONE + 600)
-NARROW_WINDOW = (TONE + 200, TONE + 600)
-WIDE = TONE + 650
-WIDE_WINDOW = (WIDE + 200, WIDE + 400)
+# the envelope settles with 2Q/w0, 52 ns at Q of 150, so 300 ns leaves 0.03 dB
+GAIN_WINDOW = (TONE + 300, TONE + 450)
+NARROW_WINDOW = (TONE + 150, TONE + 450)
+WIDE = TONE + 500
+WIDE_WINDOW = (WIDE + 150, WIDE + 300)
 END = WIDE_WINDOW[1] + 10
 
 # -70 dBm available from the 100 ohm source (open-circuit peak) keeps the tank linear at Q of 150

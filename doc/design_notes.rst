@@ -243,6 +243,16 @@ Extracted bank re-trimmed after the redraw
    code 0 then sits 0.49% above 915 MHz at ss and code 15 0.44% below it at
    ff.
 
+Drawn core's tank 2.6% low
+   With every block drawn and the spine's estimated capacitance, the WIDE
+   centre of capacitor code 0 at tt fell from 969.1 to 944.3 MHz, which left
+   code 0 below 915 MHz at ss. Most of it is the gain stage's tank wiring
+   (13 fF between the tank buses and 14 fF a side to the cascode sources) and
+   the spine (76 fF a side). The bank's fixed MIMs went from 13.22 to
+   12.76 µm, which puts code 0 at 967.9 MHz at tt, 0.13% under the old
+   centre, midway between the ss and ff reach margins of the previous
+   extraction.
+
 Detector
 --------
 
@@ -328,6 +338,33 @@ Threshold spread of 9.5 to 15.9 mV over mismatch after the current cut
    weak pull-up, leaving the kick device feeding 1 to 3 µA into pbias. The
    pull-down (xmsd) is now a whole unit, and the kick device carries under
    6 pA once the loop runs.
+
+Drawn detector threshold 17 to 20 mV with the schematic's capacitors
+   On the first extraction the preamplifier lost about 3 dB at 915 MHz
+   against its schematic (14.3 against 17.3 dB at tt), the threshold rose to
+   17.2 mV at tt and 19.7 mV at ss, and hold_high failed. The gate and rin
+   nets first ran the length of the bus channel behind their coupling
+   capacitors, which alone took the gain to 11.7 dB. The 100 kΩ resistors now
+   sit beside the preamplifier and rectifier, so those nets stay local.
+   The threshold was then re-trimmed on the extraction, with xcc at 3.2 pF in
+   four 20 µm units (the MIM generator stops at 30 µm) and xcth at 1.2 µm
+   (3.6 fF, above the kit's 1 µm minimum, below the generator's default of
+   2 µm, which silently drew the schematic's 1.5 µm as 2 µm). A larger xcc
+   (4.8 to 8 pF) also lowered the threshold but broke the first auto-zero at
+   ff, where sense and rect were still settling when az fell. The drawn
+   threshold is 11.7, 13.1 and 11.3 mV at tt, ss and ff, and 11.0 to 12.5 mV
+   over the eight samples at tt, with both hold rows met everywhere.
+
+Preamplifier outputs carry about 5 fF of wiring
+   The plan allows 3 fF of wiring on each of out1 and out2. Half of it is in
+   the pair devices' own metal (source and drain metal 1 beside the tail, and
+   the drain and gate stubs), the rest in the tracks and loads. Contacts on
+   the lower third of each finger, 0.2 µm tracks and interleaved loads took
+   out1 from 6.0 to 5.0 and 5.5 fF, and out2 sits at 5.1 and 5.3 fF beside
+   the 5 fF fringe of its own coupling MIM. The threshold re-trim absorbs the
+   lost gain, so no row is missed, and the limit stays open on the pending
+   list. A tighter pair cell, with the drains and the next stage's gates in
+   line and the loads between the halves, is the next step.
 
 Calibration logic
 -----------------
@@ -688,3 +725,29 @@ WIDE noise marker at 859 MHz
    The noise bench prints its −3 dB points for every capacitor code before it
    chooses one, and the generator first took the last pair. It now takes the
    pair at the chosen capacitor code, which puts the marker at 913 MHz.
+
+Drawn gain stage and buffer doubled the cost of a time point
+   With the gain stage's and buffer's extractions with resistance (3,096 and
+   2,180 resistors) in their lighter copies, keeping the resistors of the
+   tank and input nets, the first 1.5 µs of the ss calibration took 140 s
+   against 74 s with those blocks as schematic, at the same iteration count.
+   Each input and cascode finger sat on its own piece of net, so nothing
+   merged and the matrix grew. The lighter copies now replace each RF net's
+   network by one resistor from its port, at the network's effective series
+   resistance with every transistor terminal drawing an equal share of the
+   current (14.5 Ω for the gain stage's inputs, 3.1 Ω for its tank nets, and
+   105 Ω for the buffer's follower gates), and parallel fingers that then
+   share their nets are written as one instance with m and mult, which keep
+   the kit's mismatch spread of the mean of the fingers. The same 1.5 µs take
+   82 s, and WIDE at tt reads 18.23 dB, 38.55 MHz and a noise figure of
+   4.86 dB against 18.27 dB, 38.50 MHz and 4.86 dB with the networks kept.
+
+Narrow calibration at ss crawled with KLU at pivrel=0.1 on the drawn core
+   The first narrow run at ss on the drawn core reached only 3.8 µs of its
+   7.8 µs calibration in 14 minutes, nearly all of it in the first 0.5 µs
+   from its operating point, while the system bench (supply ramp) ran
+   normally. The first 600 ns ran in 36 to 52 s with pivrel=0.5, pivrel=1 or
+   the default sparse solver, and had not finished after 4 minutes at 0.1. KLU
+   now pivots on every column (``.option klu pivrel=1``). Over the first
+   2.5 µs of the ss system and narrow decks 0.1, 0.5 and 1 took the same time
+   and iterations where 0.1 converged at all.

@@ -286,8 +286,8 @@ Once limqa_negm and limqa_capbank were drawn and the model, logic bench and
 flow were in, the CI run was repeated in a fresh clone, the calibration
 transients at ss and ff were read from the drawn core, and the two layouts and
 the model were read again. The bank was also extracted with its resistance,
-which no bench had done. Rows 29 and on, the four blocks still to be drawn,
-are left for their layout.
+which no bench had done. Row 29, the four blocks still to be drawn, is
+answered with the plan review below.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +387,91 @@ are left for their layout.
      - It now says to run ``make signoff`` first, and the two whole-circuit
        rows say which holds at tt alone and which at every corner.
      - make datasheet in a fresh clone
+     - yes
+
+Review of the plan for the other four blocks
+--------------------------------------------
+
+Before the gain stage, buffer, detector and bias were drawn, the plan's
+sections on budgets, CI time and layout and the new locked rows were read
+again, and four more cases were found. Row 29 is the last case of the drawn
+block review above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 29
+     - signoff noted the gain stage, buffer, detector and bias as simulated
+       from their SPICE netlists, and every row of limqa read "met on the
+       schematic", so the specification's extracted transistors rested on
+       two drawn blocks of six and on estimated wires.
+     - medium
+     - Every block drawn in Magic Tcl, one script a block, each with its
+       own configuration and row, and every block's layout key in
+       signoff/limqa.toml.
+     - gain_gm_over_id, buffer_gain, detector_threshold and bias_error in
+       their own configurations, and every row of limqa on the drawn core
+       (@CI_RUN@)
+     - yes
+   * - 30
+     - The long benches already cost about 157 CPU-minutes and the slowest
+       CI run took 27.7 minutes before four more extracted blocks, the
+       bank's resistance and four more configurations came in.
+     - high
+     - A narrow and a system run at ss on the drawn core are timed before a
+       whole CI run, and their cost is cut when the sum passes 25 minutes.
+       The block configurations run alongside limqa's long benches, and
+       resistance is extracted only where it sets a figure. The gain
+       stage's and buffer's RF nets reach the long benches as one effective
+       series resistor each, and parallel fingers as one instance.
+     - the timed runs (@TIMED@), the CI time in the README
+     - yes
+   * - 31
+     - limqa_core kept only capacitance for the tank route. Series
+       resistance in the LC loop costs about 41 µS an ohm, so 200 µm of
+       2 µm metal 4 a side (4.7 Ω) would cost some 390 µS, and no row would
+       see it because the calibration absorbs it.
+     - high
+     - The floorplan puts the coil's pins on the bank's tank landings and
+       runs a 20 µm spine on metal 5 over metal 4 to the other blocks,
+       0.21 Ω a side to the farthest. limqa_core carries the route
+       (0.01 Ω) and the spine (0.16 Ω) as series resistors with their
+       capacitance, each bank tank port is labelled once, where the route
+       lands, and the model adds the route to the coil's resistance.
+     - the LIMQA floorplan note, WIDE bw and nf, the narrow rows, the
+       model's rest term (@CI_RUN@)
+     - yes
+   * - 32
+     - The detector's preamplifier already lost 0.8 to 1.8 dB at 915 MHz,
+       and 10 fF more on each output node would raise the ss threshold from
+       11.8 to 16.1 mV and the worst tt mismatch sample to 17.9 mV, at the
+       18 mV ring that the hold-high rows read.
+     - medium
+     - At most 3 fF of wiring on each preamplifier output, the detector bench
+       prints the preamplifier's gain at 915 MHz and 100 MHz, and the
+       threshold capacitor is re-trimmed on the extraction.
+     - detector_threshold on the drawn detector, detector_hold_high_mismatch
+       (@CI_RUN@). The wiring is 5.0 to 5.5 fF a node, which stays open on
+       the pending list, and the re-trim holds the threshold at 11.3 to
+       13.1 mV over the corners.
+     - yes
+   * - 33
+     - gain_gm_over_id was read through device probes, which an extracted
+       netlist renumbers, and a common-centroid pair with dummies is several
+       devices. The figure hardly moves with a layout slip.
+     - low
+     - gm/ID measured at the pins, from the low-frequency transconductance
+       and each side's supply current. The new layout fault leaves a bias
+       mirror finger out and is caught by LVS.
+     - gain_gm_over_id on the extraction with resistance, the bias block's
+       layout fault (@CI_RUN@)
      - yes
 
 Review of the redrawn bank

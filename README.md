@@ -20,14 +20,14 @@ runs at its own Q for acquisition.
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, on the PDK's
-nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. `limqa_core` wires them and
-carries the estimated loads of the wiring between them. The negative-gm cell
-and the capacitor bank are drawn in Magic Tcl (`layout/limqa_negm.tcl` and
-`layout/limqa_capbank.tcl`), and every bench simulates their extraction in
-place of their schematics: the negative-gm cell with its capacitance, and the
-bank with its resistance too, because most of its loss is in its contacts and
-straps. The gain stage, buffer, detector and bias are still schematic. The
-calibration logic is SystemVerilog in `rtl/` and runs inside the transistor benches
+nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and is drawn in Magic Tcl
+from the PDK's device generators, one script a block in `layout/`. Every bench
+simulates the blocks' extractions in place of their schematics: the bank, gain
+stage and buffer with their resistance, because it sets the bank's loss, the
+gain stage's noise and the buffer's gain, and the others with their
+capacitance. `limqa_core` joins the blocks with the tank route's series
+resistance and the estimated loads of the wiring between them, from the
+floorplan note in `doc/`. The calibration logic is SystemVerilog in `rtl/` and runs inside the transistor benches
 through ngspice's d_cosim on Icarus, and through the PDK's stock OpenROAD flow
 on sky130hd. A Python model (`limqa/model`, on numpy, scipy and scikit-rf)
 takes its parameters from block simulations at each corner and gives gain, Q,
@@ -173,18 +173,19 @@ The model and the logic have targets of their own:
 | `make flow` | runs limqa_cal through the stock OpenROAD flow and prints route violations and the slow and fast slacks |
 | `make datasheet` | builds `doc/datasheet.md` and its curves from the last signoff run and the model |
 
-`make layout` draws limqa_negm and limqa_capbank into `build/layout/`, `make
-drc` and `make lvs` check them with `signoff`, and `make pex` writes their
-extraction to `build/extracted/`, where `make sim` and `make sweep` pick it
-up. The bank is extracted with its resistance, and its own rows judge the
-full extraction. `make pex` also writes the lighter copies that every limqa
-bench and `make sim` simulate (`tools/reduce_extraction.py`): the negative-gm
-cell without its dummies, whose terminals all sit on vss, and the bank with
-the resistors off its tank and switch nets shorted and capacitors under
-0.1 fF left out, whose loss at tt is within 7% of the full extraction at
-every code. Every AC and transient run of the core sets `.option klu
-pivrel=0.1`, because KLU's default pivoting makes Newton crawl on the bank's
-resistors. `make layout_png` renders the two pictures in `doc/`.
+`make layout` draws the six blocks into `build/layout/` (`DRAWN=limqa_gain`
+draws one), `make drc` and `make lvs` check them with `signoff`, and `make
+pex` writes their extraction to `build/extracted/`, where `make sim` and
+`make sweep` pick it up. Each block's own rows judge its full extraction.
+`make pex` also writes the lighter copies that every limqa bench and `make
+sim` simulate (`tools/reduce_extraction.py`): resistors off the bank's tank
+and switch nets shorted, with the bank's network kept there; the gain stage's
+tank and input nets and the buffer's tank nets each as one resistor at the
+network's effective series resistance; capacitors under 0.1 fF left out;
+dummies dropped; and parallel fingers on the same nets written as one
+instance with m and mult. Every AC and transient run of the core sets
+`.option klu pivrel=1`, because looser pivoting makes Newton crawl on the
+extracted networks. `make layout_png` renders the six pictures in `doc/`.
 `tools/blocksim CORNER DECK` runs a block testbench, and CORNER may also be a
 crossing from `limqa/kit.py` (ss_1v98, ff_1v62, ss_plow, ff_phigh, tt_phigh,
 tt_plow).
@@ -214,14 +215,14 @@ resistance came in, the CI run of fda52b2 took 22.6 minutes of wall time and
 | path | contents |
 |---|---|
 | `cells/` | the blocks and limqa_core |
-| `layout/` | the Magic Tcl scripts that draw limqa_negm and limqa_capbank, one a block |
+| `layout/` | the Magic Tcl scripts that draw the six blocks, one a block |
 | `rtl/` | limqa_cal and its d_cosim wrapper |
 | `flow/` | the stock OpenROAD flow's configuration, SDC and timing script for limqa_cal |
-| `benches/` | sign-off benches (system, narrow, wide, noise, detector, startup, model, logic, flow, and the drawn blocks' negm and capbank), the recalibration run, and their board parts in `benches/lib/` |
+| `benches/` | sign-off benches (system, narrow, wide, noise, detector, startup, model, logic, flow, and the blocks' own gain, negm, capbank, buffer and bias), the recalibration run, and their board parts in `benches/lib/` |
 | `benches/blocks/` | block testbenches, run with `tools/blocksim CORNER DECK` |
 | `limqa/` | measurement code (pole fit, onset, Q, decay, centre frequency), netlist flattening, the bench runner, and the tank and detector model of the calibration trials |
 | `limqa/model/` | the model: block simulations, tank and signal path, scikit-rf networks, recalibration interval |
 | `tests/` | pytest cases, the Icarus testbenches in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the core, and each drawn block), the locked limits and the pending list |
-| `doc/` | datasheet and its curves (made by `tools/datasheet.py`), design review, design notes, the recalibration record and the layout pictures (made by `tools/layout_png.py`) |
-| `tools/` | blocksim, the layout picture renderer, the datasheet generator and the reduction of the bank's extraction for the long benches |
+| `doc/` | datasheet and its curves (made by `tools/datasheet.py`), floorplan, design review, design notes, the recalibration record and the layout pictures (made by `tools/layout_png.py`) |
+| `tools/` | blocksim, the layout picture renderer, the datasheet generator and the lighter copies of the extractions for the long benches |
