@@ -418,7 +418,7 @@ block review above.
        signoff/limqa.toml.
      - gain_gm_over_id, buffer_gain, detector_threshold and bias_error in
        their own configurations, and every row of limqa on the drawn core
-       (@CI_RUN@)
+       (CI run of 6424e04)
      - yes
    * - 30
      - The long benches already cost about 157 CPU-minutes and the slowest
@@ -430,8 +430,14 @@ block review above.
        The block configurations run alongside limqa's long benches, and
        resistance is extracted only where it sets a figure. The gain
        stage's and buffer's RF nets reach the long benches as one effective
-       series resistor each, and parallel fingers as one instance.
-     - the timed runs (@TIMED@), the CI time in the README
+       series resistor each, and parallel fingers as one instance. The
+       first timed pair took 28.3 minutes, so the system bench now leaves
+       reset 0.5 µs after the supply ramp and reads its tone windows
+       sooner, and the kick is recorded for 1.05 µs.
+     - the timed runs (narrow and system at ss, 10.9 and 10.9 minutes run
+       together, the system run stopping after its NARROW gain window) and
+       the CI time in the README. CI took 34.8 minutes, over the 30-minute
+       aim, which stays on the pending list.
      - yes
    * - 31
      - limqa_core kept only capacitance for the tank route. Series
@@ -446,7 +452,7 @@ block review above.
        capacitance, each bank tank port is labelled once, where the route
        lands, and the model adds the route to the coil's resistance.
      - the LIMQA floorplan note, WIDE bw and nf, the narrow rows, the
-       model's rest term (@CI_RUN@)
+       model's rest term (CI run of 6424e04)
      - yes
    * - 32
      - The detector's preamplifier already lost 0.8 to 1.8 dB at 915 MHz,
@@ -458,7 +464,7 @@ block review above.
        prints the preamplifier's gain at 915 MHz and 100 MHz, and the
        threshold capacitor is re-trimmed on the extraction.
      - detector_threshold on the drawn detector, detector_hold_high_mismatch
-       (@CI_RUN@). The wiring is 5.0 to 5.5 fF a node, which stays open on
+       (CI run of 6424e04). The wiring is 5.0 to 5.5 fF a node, which stays open on
        the pending list, and the re-trim holds the threshold at 11.3 to
        13.1 mV over the corners.
      - yes
@@ -471,7 +477,7 @@ block review above.
        and each side's supply current. The new layout fault leaves a bias
        mirror finger out and is caught by LVS.
      - gain_gm_over_id on the extraction with resistance, the bias block's
-       layout fault (@CI_RUN@)
+       layout fault (CI run of 6424e04)
      - yes
 
 Review of the redrawn bank

@@ -37,82 +37,95 @@ temperature. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
-each configuration in `signoff/`) in a fresh clone of commit dfd2466 with an
-empty HOME on 2026-12-23, at the corners tt (1.8 V, 27 °C), ss (1.62 V,
+each configuration in `signoff/`) in a fresh clone of commit 6424e04 with an
+empty HOME on 2026-12-24, at the corners tt (1.8 V, 27 °C), ss (1.62 V,
 −40 °C, res and cap high) and ff (1.98 V, 85 °C, res and cap low), with the
-calibration logic in the loop. All three configurations ended SIGNOFF PASS.
-The view column says what was simulated. "extracted" means limqa_negm from
-its extraction and limqa_capbank from its extraction with resistance, each as
-the lighter copy that `make pex` writes, with the gain stage, buffer, detector
-and bias as schematic. "schematic" means the block alone from its schematic,
-a block name means that block's full extraction alone, and "model" means the
-Python model fitted from block simulations at the corner. The mismatch samples
-use the PDK's mismatch models with fixed seeds 1 to 8. The datasheet
+calibration logic in the loop. All seven configurations ended SIGNOFF PASS,
+and signoff noted no block as simulated from its schematic. The view column
+says what was simulated. "extracted" means every block from its extraction,
+as the lighter copy that `make pex` writes (the bank with its resistance
+network, the gain stage and buffer with one effective series resistor on
+each RF net), joined by `limqa_core`'s route and wire loads. A block name
+means that block's full extraction alone, and "model" means the Python model
+fitted from block simulations at the corner. The mismatch samples use the
+PDK's mismatch models with fixed seeds 1 to 8. The datasheet
 (`doc/datasheet.md`) was built from the same run.
 
 | figure | view | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 25.0 | 27.1 | 29.9 | met |
-| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 26.4 | 29.5 | 30.0 | met |
-| NARROW loaded Q after calibration | extracted | 40 to 150 | 59.4 | 78.9 | 95.1 | met |
-| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 57.2 to 61.5 | | | met |
+| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 26.5 | 28.0 | 29.2 | met |
+| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 26.8 | 29.4 | 30.3 | met |
+| NARROW loaded Q after calibration | extracted | 40 to 150 | 62.8 | 84.1 | 96.2 | met |
+| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 59.4 to 64.3 | | | met |
 | code margin, AC-pole onset minus calibrated code | extracted | ≥ 2 | 2 | 2 | 2 | met |
-| kick decay to 1% (µs) | extracted | ≤ 1 | 0.095 | 0.126 | 0.150 | met |
-| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.318 | 0.346 | 0.273 | met |
-| bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.70 | 0.61 | 11.21 | met |
-| bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.03 | 11.23 | 0.35 | met |
-| WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 39.4 | 38.7 | 40.2 | met |
-| WIDE noise figure, 100 Ω source at 290 K (dB) | extracted | ≤ 7 | 4.71 | 3.63 | 5.53 | met |
-| NARROW noise figure at the held code (dB) | extracted | | 4.80 | 3.72 | 5.69 | printed |
-| supply current, NARROW at the held code (mA) | extracted | ≤ 3.2 | 1.49 | | | met |
+| kick decay to 1% (µs) | extracted | ≤ 1 | 0.100 | 0.135 | 0.152 | met |
+| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.383 | 0.176 | 0.104 | met |
+| bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.57 | 0.79 | 10.7 | met |
+| bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.12 | 11.1 | 0.72 | met |
+| WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 38.9 | 38.0 | 39.9 | met |
+| WIDE noise figure, 100 Ω source at 290 K (dB) | extracted | ≤ 7 | 4.87 | 3.89 | 5.60 | met |
+| NARROW noise figure at the held code (dB) | extracted | | 4.97 | 3.98 | 5.72 | printed |
+| supply current, NARROW at the held code (mA) | extracted | ≤ 3.2 | 1.50 | | | met |
 | supply current, WIDE (mA) | extracted | ≤ 3.2 | 1.43 | | | met |
-| largest device voltage during calibration (V) | extracted | ≤ 1.98 at ff | | | 1.904 | met |
-| detector threshold on the tank (mV) | schematic | 6 to 18 | 11.8 | 11.8 | 12.4 | met |
-| detector threshold, 8 mismatch samples at tt (mV) | schematic | 6 to 18 | 10.9 to 13.8 | | | met |
-| det at the decision time, 18 mV ring after a 36 mV burst | schematic | high | high | high | high | met, and in every sample |
-| det at the decision time, 6 mV ring after a 36 mV burst | schematic | low | low | low | low | met, and in every sample |
-| detector current, det_en high (µA) | schematic | ≤ 300 | 204 | 152 | 261 | met |
-| detector loop at 90% after a 0.5 µs ramp (µs after its end) | schematic | ≤ 1 | 0 | 0 | 0 | met |
+| largest device voltage during calibration (V) | extracted | ≤ 1.98 at ff | | | 1.921 | met |
+| detector threshold on the tank (mV) | limqa_detector | 6 to 18 | 11.5 | 12.9 | 11.0 | met |
+| detector threshold, 8 mismatch samples at tt (mV) | limqa_detector | 6 to 18 | 10.1 to 15.7 | | | met |
+| det at the decision time, 18 mV ring after a 36 mV burst | limqa_detector | high | high | high | high | met, and in every sample |
+| det at the decision time, 6 mV ring after a 36 mV burst | limqa_detector | low | low | low | low | met, and in every sample |
+| detector current, det_en high (µA) | limqa_detector | ≤ 300 | 203 | 150 | 264 | met |
+| detector loop at 90% after a 0.5 µs ramp (µs after its end) | limqa_bias, limqa_detector | ≤ 1 | 0 | 0 | 0 | met |
+| gain stage gm/ID, each side at the pins (1/V) | limqa_gain with resistance | 14 to 22 | 17.3 | 19.9 | 15.4 | met |
 | negative-gm step, each of codes 0 to 16 (µS) | limqa_negm | 43 to 80 | 57.0 to 57.1 | 64.9 to 65.1 | 53.5 | met |
 | bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank with resistance | 1.0 to 2.0 | 1.53 to 1.62 | 1.81 to 1.89 | 1.28 to 1.39 | met |
-| bank loss, each of codes 0 to 15 (µS) | limqa_capbank with resistance | ≤ 52 | 15.1 to 32.7 | 17.6 to 42.7 | 13.0 to 26.3 | met |
-| negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.4 | 63.8 | 53.5 | printed |
-| held code / onset code / capacitor code | extracted | | 3 / 5 / 7 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
-| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.086 | 0.098 | 0.159 | met |
-| model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 26.3 | 29.4 | 29.9 | met |
-| model net tank conductance against the transistors' pole fit (µS, size of the difference) | model vs extracted | ≤ 3 (own row) | 1.52 | 1.20 | 1.42 | met |
-| tank conductance the model's block terms leave unexplained (µS, size) | model | ≤ 3 (own row) | 0.90 | 0.79 | 1.11 | met |
+| bank loss, each of codes 0 to 15 (µS) | limqa_capbank with resistance | ≤ 52 | 14.5 to 32.0 | 16.9 to 41.9 | 12.5 to 25.8 | met |
+| buffer gain at 915 MHz into 0.25 pF a side (dB) | limqa_buffer with resistance | ≥ −3 | −2.23 | −2.23 | −2.27 | met |
+| detector threshold, the drawn detector alone (mV) | limqa_detector | 6 to 18 | 11.7 | 13.1 | 11.3 | met |
+| bias error, each output into its block's diode (%) | limqa_bias | ≤ 5 | 0.49 to 0.56 | 2.13 to 2.20 | 0.46 to 0.53 | met |
+| negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.3 | 63.8 | 53.4 | printed |
+| held code / onset code / capacitor code | extracted | | 3 / 5 / 6 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
+| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.142 | 0.152 | 0.278 | met |
+| model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 26.6 | 29.3 | 30.0 | met |
+| model net tank conductance against the transistors' pole fit (µS, size of the difference) | model vs extracted | ≤ 3 (own row) | 1.39 | 1.09 | 1.82 | met |
+| tank conductance the model's block terms leave unexplained (µS, size) | model | ≤ 3 (own row) | 1.39 | 1.12 | 1.86 | met |
 | model calibration code against the transistor sweep's onset less two (codes) | model vs extracted | 0 (stretch) | 0 | 0 | 0 | met |
-| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −47.9 | −53.9 | −53.8 | not met, listed in `signoff/pending` |
+| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −48.6 | −54.2 | −54.1 | not met, listed in `signoff/pending` |
 | failed checks of the calibration bench around the model | RTL | 0 | 0 | | | met |
 | outputs unknown after reset in Icarus | RTL | 0 | 0 | | | met |
 | detailed-route and DRC violations of limqa_cal in the stock flow | stock flow | 0 | 0 | | | met |
 | setup / hold slack at the slow corner, 5% derate (ns) | stock flow | ≥ 0 | 8.774 / 0.556 | | | met |
 | setup / hold slack at the fast corner, 5% derate (ns) | stock flow | ≥ 0 | 9.568 / 0.164 | | | met |
 
-Both drawn blocks pass DRC (KLayout and Magic) and LVS in their own
-configurations: limqa_negm is 6331 µm² and limqa_capbank 13493 µm². The
-startup figure reads 0 because the detector's loop reaches 90% of its current
-before the supply ramp ends. The crossings of the specification's ranges were
-run once outside CI, on the capacitance extraction of the bank, and their
-figures are in the design notes.
+Every block passes DRC (KLayout and Magic) and LVS in its own configuration:
+limqa_gain is 2394 µm², limqa_negm 6331, limqa_capbank 13442, limqa_buffer 644,
+limqa_detector 14956 and limqa_bias 1610. The startup figure reads 0 because
+the detector's loop reaches 90% of its current before the supply ramp ends.
+The crossings of the specification's ranges were run once outside CI, on the
+capacitance extraction of the bank with the other four blocks as schematic,
+and their figures are in the design notes; they were not repeated on the drawn
+core.
 
-Against the CI run of fda52b2, where the limqa benches took the bank's
-capacitance extraction, the bank's resistance costs NARROW Q 5 at tt, 6 at ss
-and 16 at ff, and 0.6 to 1.3 dB of NARROW gain, with the same held codes at
-every corner. At ss the best capacitor code's centre error went from 0.451%
-to 0.346% (code 1, with code 0 at 0.611%), so the row no longer holds by a
-mere 0.05%.
+Against the CI run of dfd2466, where the gain stage, buffer, detector and bias
+were schematic, the drawn core holds the same codes at every corner except
+the capacitor code at tt (6 for 7), NARROW Q rises by 3.5 at tt, 5 at ss and
+1 at ff, and the bank's fixed MIM, trimmed from 13.22 to 12.76 µm for the drawn
+blocks' and the route's capacitance, leaves reach margins of 0.79% at ss and
+0.72% at ff where they were 0.61% and 0.35%. The drawn detector's threshold
+is re-trimmed on its extraction; its worst mismatch sample at tt is 15.7 mV
+against 13.8 mV on the schematic.
 
 The logic bench runs limqa_cal in Icarus against the model fitted on the
 schematic blocks at every corner, supply and temperature (340 cases, with
 resets, starts and mode changes on every phase of a trial), and the flow rows
 come from limqa_cal through the stock OpenROAD flow on sky130hd with the slow
-and fast Liberty. Five planted faults (a detector slip, a slip in the bias
-block that the model's gain catches, a back-off of one in limqa_cal, a wrong
-gate net in the negm layout and bank switch contacts over part of the strip)
-are each caught by their row. The one figure not met, the stretch compression point, is listed with
-its reason in `signoff/pending`, which CI prints.
+and fast Liberty. Six planted faults are each caught by their check: a detector
+auto-zero well on the wrong node and a slipped bias width (each in both the
+schematic and the layout, caught by detector_hold_high and model_narrow_gain),
+a back-off of one in limqa_cal, a wrong gate net in the negm layout, bank
+switch contacts over part of the strip, and a bias mirror finger left out of
+the layout (caught by LVS). The figures not met are listed with their
+reasons in `signoff/pending`, which CI prints: the stretch compression point,
+the detector's preamplifier output wiring (about 5 fF a node against the
+plan's 3 fF) and the CI time.
 
 ## Blocks
 
@@ -200,15 +213,19 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run of dfd2466, with the bank's resistance in every limqa
-bench and the three configurations run at once, took 29.9 minutes of wall
-time and ended SIGNOFF PASS on all three. Its simulation runs, each on one
-thread, add up to 206 minutes (narrow 138, system 46, the rest 22), taken
-from the times of each run folder's files. With eight runs sharing the machine,
-the nominal narrow runs took 13 to 15 minutes, the mismatch samples 11.5 to
-12.5 because they stop after Q, and the system runs 15 to 16. Before the bank's
-resistance came in, the CI run of fda52b2 took 22.6 minutes of wall time and
-152 minutes of CPU time.
+(8 cores) the CI run of 6424e04, with every block drawn and the seven
+configurations run at once, took 34.8 minutes of wall time and ended SIGNOFF
+PASS on all seven. Its simulation runs, each on one thread, add up to 242
+minutes (narrow 157, system 49, the rest 36), taken from the times of each run
+folder's files, not counting the faults' copies. That is over the plan's 30
+minutes and about 200 minutes, and the miss is on the pending list. The 14 long
+runs go in two waves: the three nominal narrow runs, the three system runs and
+two mismatch samples took 15 to 16.5 minutes each with eight runs sharing the
+machine, then the other six samples 13 to 14.5. Before that CI run, a narrow
+and a system run at ss on the drawn core were timed together on an otherwise
+idle machine: 10.9 and 10.9 minutes, 21.8 together against the plan's 25. The
+system run there stopped after its NARROW gain window at ss, and the committed
+bench adds its 0.35 µs WIDE phase at every corner, about 4% more.
 
 ## Layout of the repository
 
