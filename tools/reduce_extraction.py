@@ -32,12 +32,27 @@ DROP_BELOW = 1e-16
 
 import argparse
 import re
-
-import numpy as np
 import sys
 from pathlib import Path
 
+import numpy as np
+
 RF_NETS = re.compile(r"^(tank_p|tank_n|node_a\d+|node_b\d+|in_p|in_n)(__|\.|$)")
+
+
+MOS = ("nfet", "pfet")
+MIRRORED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def instance(fields):
+    """An X line's nodes, model and parameter words; the model is the last field without '='."""
+    words = fields[1:]
+    model = next(k for k in range(len(words) - 1, -1, -1) if "=" not in words[k])
+    return words[:model], words[model], words[model + 1:]
+
+
+def is_mos(fields):
+    return fields[0][0].upper() == "X" and any(kind in instance(fields)[1] for kind in MOS)
 
 
 def value(fields, line):
@@ -100,19 +115,14 @@ def reduce(lines, keep=RF_NETS, short_below=0.0, drop_below=0.0):
                 continue
             out.append(" ".join([fields[0], a, b, *fields[3:]]))
         elif kind == "X":
-            # the model name is the last field without '='
-            words = fields[1:]
-            model = next(k for k in range(len(words) - 1, -1, -1) if "=" not in words[k])
-            nodes = [find(node) for node in words[:model]]
+            nodes, model, params = instance(fields)
+            nodes = [find(node) for node in nodes]
             if len(set(nodes)) == 1:
                 continue
-            out.append(" ".join([fields[0], *nodes, *words[model:]]))
+            out.append(" ".join([fields[0], *nodes, model, *params]))
         else:
             raise SystemExit(f"reduce_extraction: cannot read the element line: {line}")
     return out
-
-
-MOS = ("nfet", "pfet")
 
 
 def on_net(node, net):
@@ -138,8 +148,8 @@ def lump(lines, nets):
         terminals = []
         for line in out:
             fields = line.split()
-            if fields and fields[0][0].upper() == "X" and any(kind in line for kind in MOS):
-                terminals += [node for node in fields[1:5] if node in nodes]
+            if fields and is_mos(fields):
+                terminals += [node for node in instance(fields)[0] if node in nodes]
         if not terminals:
             raise SystemExit(f"reduce_extraction: no transistor on the lumped net {net}")
 
@@ -190,17 +200,14 @@ def merge_fingers(lines):
     first = {}
     for index, line in enumerate(lines):
         fields = line.split()
-        if not fields or fields[0][0].upper() != "X":
+        if not fields or not is_mos(fields):
             continue
-        words = fields[1:]
-        model = next(k for k in range(len(words) - 1, -1, -1) if "=" not in words[k])
-        if model != 4 or not any(kind in words[model] for kind in MOS):
+        nodes, model, words = instance(fields)
+        params = dict(word.split("=", 1) for word in words)
+        if len(nodes) != 4 or set(params) - {"l", "w", "ad", "as", "pd", "ps"} or not {"l", "w"} <= set(params):
             continue
-        params = dict(word.split("=", 1) for word in words[model + 1:])
-        if set(params) - {"l", "w", "ad", "as", "pd", "ps"} or not {"l", "w"} <= set(params):
-            continue
-        drain, gate, source, body = words[:4]
-        key = (words[model], tuple(sorted((drain, source))), gate, body, float(params["l"]), float(params["w"]))
+        drain, gate, source, body = nodes
+        key = (model, tuple(sorted((drain, source))), gate, body, float(params["l"]), float(params["w"]))
         if key not in groups:
             groups[key] = []
             first[index] = key
@@ -213,14 +220,13 @@ def merge_fingers(lines):
         if index in first:
             fingers = groups[first[index]]
             name, drain, params = fingers[0]
-            words = fields[1:]
-            sums = dict.fromkeys(("ad", "as", "pd", "ps"), 0.0)
+            nodes, model, _ = instance(fields)
+            sums = dict.fromkeys(MIRRORED, 0.0)
             for _, own_drain, own in fingers:
                 flip = own_drain != drain
                 for size in sums:
-                    mirrored = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[size] if flip else size
-                    sums[size] += float(own.get(mirrored, 0))
-            text = [name, *words[:5], f"l={params['l']}", f"w={params['w']}",
+                    sums[size] += float(own.get(MIRRORED[size] if flip else size, 0))
+            text = [name, *nodes, model, f"l={params['l']}", f"w={params['w']}",
                     *(f"{size}={total / len(fingers):.6g}" for size, total in sums.items())]
             if len(fingers) > 1:
                 text += [f"m={len(fingers)}", f"mult={len(fingers)}"]
