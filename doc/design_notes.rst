@@ -43,14 +43,16 @@ Drawn pair 14 µA below the schematic
    the schematic. The pair's sources returned to vss through the guard
    ring's metal 1 and sat 2 mV above the replica's source. A centre metal 3
    strap now ties both rows' source bands to the vss port, the offset fell
-   to 0.4 mV and the sides draw 333 µA (gm/ID 17.26 at tt on the
-   extraction with resistance).
+   to 0.4 mV and the sides draw 333 µA at tt in the gain stage's bench on
+   its extraction with resistance. The same bench gave gm/ID 17.26 at tt in
+   the CI run of 6424e04.
 
 Input gate resistance of 26 Ω a side
    Each input finger was contacted at one end only, which raised the WIDE
    noise figure. Poly straps now join each unit's gates at both ends, and
    the extracted resistance from the input pin to the 32 gates is 14.5 Ω a
-   side (noise figure 4.86 dB at tt on the drawn core).
+   side. The WIDE noise figure on the extracted core is 4.87 dB at tt in
+   the CI run of 6424e04.
 
 Buffer and bias
 ---------------
@@ -76,7 +78,8 @@ Follower gate resistance of 174 Ω
    The generator contacts each 4 µm follower finger at one end, which gave
    174 Ω from the tank pad to the gates. Poly bars along both ends of the
    fingers bring it to 105 Ω at 0.017 dB of gain (−2.23 dB at tt on the
-   extraction with resistance). Ten 2 µm fingers gave 55 Ω but lost 0.15 dB.
+   extraction with resistance in the CI run of 6424e04). Ten 2 µm fingers
+   gave 55 Ω but lost 0.15 dB.
 
 Buffer tail centroids 0.26 µm apart
    With 25 units a side, no three-row pattern symmetric about the diode puts
@@ -245,7 +248,8 @@ Extracted bank re-trimmed after the redraw
 
 Drawn core's tank 2.6% low
    With every block drawn and the spine's estimated capacitance, the WIDE
-   centre of capacitor code 0 at tt fell from 969.1 to 944.3 MHz, which left
+   bench's centre of capacitor code 0 (``signoff sim`` at tt on the
+   extracted core) at tt fell from 969.1 to 944.3 MHz, which left
    code 0 below 915 MHz at ss. Most of it is the gain stage's tank wiring
    (13 fF between the tank buses and 14 fF a side to the cascode sources) and
    the spine (76 fF a side). The bank's fixed MIMs went from 13.22 to
@@ -352,8 +356,14 @@ Drawn detector threshold 17 to 20 mV with the schematic's capacitors
    2 µm, which silently drew the schematic's 1.5 µm as 2 µm). A larger xcc
    (4.8 to 8 pF) also lowered the threshold but broke the first auto-zero at
    ff, where sense and rect were still settling when az fell. The drawn
-   threshold is 11.7, 13.1 and 11.3 mV at tt, ss and ff, and 11.0 to 12.5 mV
-   over the eight samples at tt, with both hold rows met everywhere.
+   threshold on the detector's own full extraction is 11.7, 13.1 and
+   11.3 mV at tt, ss and ff in the CI run of 6424e04. In the same run
+   limqa's detector bench, on the lighter copy, gave 11.5, 12.9 and 11.0 mV
+   and 10.1 to 15.7 mV over the eight samples at tt, with both hold rows met
+   at every corner and in every sample. A development run of the full
+   extraction with the same seeds gave 11.0 to 12.5 mV over the samples;
+   the lighter copy merges each pair's two halves into one instance with one
+   mismatch draw of the same spread, so its samples are other draws.
 
 Preamplifier outputs carry about 5 fF of wiring
    The plan allows 3 fF of wiring on each of out1 and out2. Half of it is in
@@ -730,7 +740,9 @@ Drawn gain stage and buffer doubled the cost of a time point
    With the gain stage's and buffer's extractions with resistance (3,096 and
    2,180 resistors) in their lighter copies, keeping the resistors of the
    tank and input nets, the first 1.5 µs of the ss calibration took 140 s
-   against 74 s with those blocks as schematic, at the same iteration count.
+   against 74 s with those blocks as schematic, at the same iteration count
+   (about 2.8 a point from ``rusage all``, in runs of that deck outside
+   signoff without the one-thread setting).
    Each input and cascode finger sat on its own piece of net, so nothing
    merged and the matrix grew. The lighter copies now replace each RF net's
    network by one resistor from its port, at the network's effective series
@@ -739,15 +751,19 @@ Drawn gain stage and buffer doubled the cost of a time point
    105 Ω for the buffer's follower gates), and parallel fingers that then
    share their nets are written as one instance with m and mult, which keep
    the kit's mismatch spread of the mean of the fingers. The same 1.5 µs take
-   82 s, and WIDE at tt reads 18.23 dB, 38.55 MHz and a noise figure of
+   82 s, and WIDE at tt (``signoff sim`` on the extracted core, with the
+   detector still schematic) reads 18.23 dB, 38.55 MHz and a noise figure of
    4.86 dB against 18.27 dB, 38.50 MHz and 4.86 dB with the networks kept.
 
 Narrow calibration at ss crawled with KLU at pivrel=0.1 on the drawn core
    The first narrow run at ss on the drawn core reached only 3.8 µs of its
    7.8 µs calibration in 14 minutes, nearly all of it in the first 0.5 µs
    from its operating point, while the system bench (supply ramp) ran
-   normally. The first 600 ns ran in 36 to 52 s with pivrel=0.5, pivrel=1 or
-   the default sparse solver, and had not finished after 4 minutes at 0.1. KLU
+   normally. Its log showed the time points crawling, and it was stopped
+   before ``rusage`` could print. The first 600 ns of that deck ran in 36
+   to 52 s with pivrel=0.5, pivrel=1 or the default sparse solver (2.14
+   iterations a point), and had not finished after 4 minutes at 0.1. KLU
    now pivots on every column (``.option klu pivrel=1``). Over the first
-   2.5 µs of the ss system and narrow decks 0.1, 0.5 and 1 took the same time
-   and iterations where 0.1 converged at all.
+   2.5 µs, one thread each, the ss system deck took 264 and 260 s at 0.1
+   and 1 with the same iterations (2.45 a point), and the ss narrow deck
+   301 and 300 s at 0.5 and 1 (2.95 a point).
