@@ -1,6 +1,6 @@
 * LIMQA core: the six drawn blocks and the wiring between them
 .subckt limqa_core vdd vss in_p in_n tank_p tank_n out_p out_n iref
-+ tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az det
++ tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az cmp det
 
 xbank tank_p_bank tank_n_bank cap3 cap2 cap1 cap0 vdd vss limqa_capbank
 xnegm tank_p_spine tank_n_spine tail4 tail3 tail2 tail1 tail0 ib_negm vdd vss limqa_negm
@@ -46,5 +46,6 @@ cw_cap1 cap1 vss 5f
 cw_cap0 cap0 vss 5f
 cw_det_en det_en vss 5f
 cw_az az vss 5f
+cw_cmp cmp vss 5f
 cw_det det vss 5f
 .ends limqa_core

@@ -23,7 +23,7 @@ SOLVER = ".option klu pivrel=1\n"
 
 # The core goes first in every deck, so every run of a bench draws the same mismatch.
 CORE = ("xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref "
-        "tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az det limqa_core\n")
+        "tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az cmp det limqa_core\n")
 
 BOARD_PARTS = """\
 .include $ROOT/benches/lib/board.spice
@@ -37,7 +37,7 @@ rsrc_p src_drive_p src_p 50
 rsrc_n src_drive_n src_n 50
 """
 
-STATIC_PINS = ["tail4", "tail3", "tail2", "tail1", "tail0", "cap3", "cap2", "cap1", "cap0", "det_en", "az"]
+STATIC_PINS = ["tail4", "tail3", "tail2", "tail1", "tail0", "cap3", "cap2", "cap1", "cap0", "det_en", "az", "cmp"]
 
 
 def bits(code, width):
@@ -53,10 +53,10 @@ def pin_sources(vdd, levels):
     return "\n".join(lines) + "\n"
 
 
-def code_levels(tail, cap, det_en=0, az=0):
+def code_levels(tail, cap, det_en=0, az=0, cmp=0):
     levels = dict(zip(STATIC_PINS[:5], bits(tail, 5)))
     levels.update(zip(STATIC_PINS[5:9], bits(cap, 4)))
-    levels.update(det_en=det_en, az=az)
+    levels.update(det_en=det_en, az=az, cmp=cmp)
     return levels
 
 
@@ -214,7 +214,8 @@ def harness_lines(mode_source="dc {vdd}", reset_ns=RESET_NS):
             "vstart start_drive 0 0\n"
             "rstart start_drive start 100\n"
             f"vmode mode_drive 0 {mode_source}\n"
-            "rmode mode_drive mode 100\n")
+            "rmode mode_drive mode 100\n"
+            "rcmp_low cmp 0 1k\n")
 
 
 def read_code(figures, vdd):

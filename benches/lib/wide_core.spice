@@ -10,7 +10,7 @@
 .include $ROOT/benches/lib/reference.spice
 
 xcore vdd 0 in_p in_n tank_p tank_n out_p out_n iref
-+ tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az det limqa_core
++ tail4 tail3 tail2 tail1 tail0 cap3 cap2 cap1 cap0 det_en az cmp det limqa_core
 xboard src_p src_n in_p in_n tank_p tank_n out_p out_n vdd 0 limqa_board
 
 vsup vdd 0 {vdd}
@@ -25,6 +25,7 @@ rtail1 low_drive tail1 1k
 rtail0 low_drive tail0 1k
 rdet_en low_drive det_en 1k
 raz low_drive az 1k
+rcmp low_drive cmp 1k
 
 * capacitor code from selects that the search below steps
 vsel3 sel3 0 0
