@@ -134,9 +134,15 @@ CLOCK_NS = 100
 RESET_NS = 300
 CAL_CYCLES = 72
 CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
+# with the capacitor search ahead of the negm search
+CAL_CYCLES_TRACK = 122
 # A 0.8 mV burst from the source leaves about 40 mV differential on a near-onset tank at tt,
 # which the slices carry linearly, against the 12 mV detector threshold.
 BURST_V = 0.8e-3
+# Capacitor trials: about 20 mV on the tank at the best code in WIDE, and about 12 mV at
+# tail code 2, inside the detector preamplifier's linear range.
+COARSE_V = 1.0e-3
+FINE_V = 0.35e-3
 COSIM_PATH = "build/rtl/limqa_cal_cosim"
 COSIM_BINARY = ROOT / COSIM_PATH
 COSIM = f'.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/{COSIM_PATH}"]\n'
@@ -192,21 +198,26 @@ def require_draw_check(setup, runs=2):
 
 
 def source_lines(tone_start_ns=None, tone_v=0.0):
-    """Differential source: calibration bursts from burst_env, and an optional tone."""
-    envelope = f"{BURST_V / 2}*v(burst_env)"
+    """Differential source: calibration bursts at the level the logic asks for, and an optional tone."""
+    envelope = (f"{BURST_V / 2}*v(burst_env) + {COARSE_V / 2}*v(coarse_env) + "
+                f"{FINE_V / 2}*v(fine_env)")
     if tone_start_ns is not None:
         envelope += f" + {tone_v / 2}*(time > {tone_start_ns}e-9)"
     return (f"bsrc_p src_drive_p 0 v = ({envelope})*sin(2*pi*{F_RF}*time)\n"
             f"bsrc_n src_drive_n 0 v = -({envelope})*sin(2*pi*{F_RF}*time)\n")
 
 
-def harness_lines(mode_source="dc {vdd}", reset_ns=RESET_NS):
+def harness_lines(mode_source="dc {vdd}", reset_ns=RESET_NS, track=False, cap_in=START_CAP):
+    """limqa_cal with its clock, reset and static pins; it drives the core's tail, cap and detector pins."""
     # Without its compiled logic d_cosim runs on with no outputs, or hangs at the first step.
     if not COSIM_BINARY.is_file():
         raise SimError(f"{COSIM_BINARY} is missing: run make rtl first")
+    statics = "".join(f"vcap_in{k} cap_in{k} 0 dc {{{level}*vdd}}\n"
+                      for k, level in zip(range(3, -1, -1), bits(cap_in, 4)))
     return (".include $ROOT/benches/lib/cal_harness.spice\n" + COSIM +
-            "xcal clk rst_n start mode det tail4 tail3 tail2 tail1 tail0 det_en az burst_env "
-            "done error code4 code3 code2 code1 code0 vdd 0 limqa_cal_harness\n"
+            "xcal clk rst_n start mode det track cap_in3 cap_in2 cap_in1 cap_in0 "
+            "tail4 tail3 tail2 tail1 tail0 det_en az cmp cap3 cap2 cap1 cap0 "
+            "burst_env coarse_env fine_env done error code4 code3 code2 code1 code0 vdd 0 limqa_cal_harness\n"
             f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_NS // 2}n 1n 1n {CLOCK_NS // 2 - 1}n {CLOCK_NS}n)\n"
             "rclk clk_drive clk 100\n"
             f"vrst rst_drive 0 pwl(0 0 {reset_ns}n 0 {reset_ns + 1}n {{vdd}})\n"
@@ -215,21 +226,26 @@ def harness_lines(mode_source="dc {vdd}", reset_ns=RESET_NS):
             "rstart start_drive start 100\n"
             f"vmode mode_drive 0 {mode_source}\n"
             "rmode mode_drive mode 100\n"
-            "rcmp_low cmp 0 1k\n")
+            f"vtrack track 0 dc {{{int(track)}*vdd}}\n" + statics)
+
+
+def read_bits(figures, prefix, width, vdd):
+    """A code from its pins' levels, printed as prefix{width-1} .. prefix0."""
+    try:
+        levels = [figures[f"{prefix}{k}"] for k in range(width - 1, -1, -1)]
+    except KeyError as missing:
+        raise SimError(f"the run printed no {missing}") from None
+    code = 0
+    for level in levels:
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise SimError(f"a {prefix} pin sits between the rails")
+        code = 2 * code + (level > vdd / 2)
+    return code
 
 
 def read_code(figures, vdd):
     """Held code from the code pins' levels, printed as code4 .. code0."""
-    try:
-        levels = [figures[f"code{k}"] for k in range(4, -1, -1)]
-    except KeyError as missing:
-        raise SimError(f"calibration run printed no {missing}") from None
-    code = 0
-    for level in levels:
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise SimError("a code pin sits between the rails")
-        code = 2 * code + (level > vdd / 2)
-    return code
+    return read_bits(figures, "code", 5, vdd)
 
 
 def pin_finds(at_ns):
@@ -245,12 +261,10 @@ def logic_level(figures, name, vdd):
 
 
 def calibrate(setup, name, cap):
-    """One calibration transient with limqa_cal in d_cosim; returns the held code."""
-    levels = {pin: level for pin, level in code_levels(0, cap).items() if pin.startswith("cap")}
+    """One calibration transient with limqa_cal in d_cosim, the bank on cap; returns the held code."""
     body = (CORE + BOARD +
             "vsup vdd 0 {vdd}\n" +
-            harness_lines() + source_lines() +
-            pin_sources(setup.vdd, levels) + SOLVER +
+            harness_lines(cap_in=cap) + source_lines() + SOLVER +
             ".option method=trap\n"
             ".control\n"
             "save v(tank_p) v(tank_n) v(det) v(burst_env) v(done) v(error) v(det_en) v(az)"
