@@ -24,7 +24,7 @@ set_load 0.01 [all_outputs]
 
 # ports
 set outside [at_mean_arrival clk]
-set clocked_inputs [get_ports {rst_n start mode}]
+set clocked_inputs [get_ports {rst_n start mode track cap_in[*]}]
 set_input_delay {*}$outside -max $io_max $clocked_inputs
 set_input_delay {*}$outside -min $io_min $clocked_inputs
 set_output_delay {*}$outside -max $io_max [all_outputs]

@@ -3,19 +3,44 @@ import math
 import pytest
 
 from limqa import calmodel
-from limqa.calmodel import Detector, Tank, Trial
+from limqa.calmodel import CapTables, Detector, Tank, Trial
+from limqa.measure import L_TANK
 
 C = 1.12e-12
 LSB = 57e-6
+C_915 = 1 / ((2 * math.pi * 915e6) ** 2 * L_TANK)
 
 
 class Point:
-    """A model point with binary slices, a flat capacitance and a 1 V ring limit."""
+    """A model point with binary slices, a flat capacitance and a 1 V ring limit.
+
+    The bank only moves the tank's resonance, in steps of 1.62% of C with cap_code at 915 MHz,
+    for the capacitor trials' response.
+    """
 
     def __init__(self, g0=260e-6, lsb=LSB, cap_code=7):
         self.slice_gmn = [lsb * 2 ** bit for bit in range(5)]
         self._g0 = g0
         self.cap_code = cap_code
+
+    def bank_capacitance(self, cap):
+        return C_915 * (1 + 0.0162 * (cap - self.cap_code))
+
+    def tank(self, tail, cap, f):
+        w = 2 * math.pi * f
+        return self.gnet(tail, cap) + 1j * (w * self.bank_capacitance(cap) - 1 / (w * L_TANK))
+
+    def interpolate(self, name, f):
+        return {"match": 1.9, "gm": 6e-3}[name]
+
+    def f0(self, tail, cap):
+        return 1 / (2 * math.pi * math.sqrt(L_TANK * self.bank_capacitance(cap)))
+
+    def q(self, tail, cap):
+        return 2 * math.pi * self.f0(tail, cap) * self.bank_capacitance(cap) / self.gnet(tail, cap)
+
+    def calibrate(self):
+        return {"held": calmodel.calibrate(self, self.cap_code)[0]}
 
     def gmn(self, tail):
         return sum(self.slice_gmn[bit] for bit in range(5) if tail >> bit & 1)
@@ -221,9 +246,10 @@ def test_interrupted_cases_expect_the_trials_seen_before():
 
 
 def test_sequence_cases_reach_every_phase_that_acts():
-    cases = calmodel.sequence_cases(tank(260e-6))
-    names = [case.name for case in cases]
+    every = calmodel.sequence_cases(tank(260e-6), peaked(7))
+    names = [case.name for case in every]
     assert len(names) == len(set(names))
+    cases = [case for case in every if not case.track and not case.first_track]
 
     def landed(cycles):
         """Auto-zero cycles by number, trial cycles by phase."""
@@ -246,7 +272,8 @@ def test_sequence_cases_reach_every_phase_that_acts():
 def test_grid_cases_name_their_point():
     cases = calmodel.build_cases(points(), 3)
     on_grid = [case for case in cases if case.point is not None]
-    assert len(on_grid) == 27 * (3 + calmodel.DRAWS)
+    # each case once with track low and twice with track high, at either residual
+    assert len(on_grid) == 3 * 27 * (3 + calmodel.DRAWS)
     assert all(case.name.startswith(case.point) for case in on_grid)
 
 
@@ -314,3 +341,147 @@ def test_bad_threshold_refused(threshold):
 def test_no_points_refused():
     with pytest.raises(ValueError):
         calmodel.build_cases({}, 3)
+
+
+# capacitor search
+
+def peaked(best):
+    """rect tables peaking at 10 mV on a bank code, a third lower one code off."""
+    table = tuple(int(1e7 / (1 + 0.5 * (code - best) ** 2)) for code in range(16))
+    return CapTables(table, table)
+
+
+@pytest.mark.parametrize("best", range(16))
+def test_search_finds_every_peak(best):
+    for residual in (100000, -100000):
+        pairs, found, ring = calmodel.cap_search(peaked(best), residual, False)
+        assert (found, ring) == (best, False)
+        assert len(pairs) == calmodel.CAP_TRIALS
+
+
+def test_search_probes_and_windows():
+    pairs, found, _ = calmodel.cap_search(peaked(8), 0, False)
+    # 5 vs 10 keeps 7..15, 9 vs 13 keeps 7..12, 8 vs 11 keeps 7..10, ring check on 8,
+    # 8 vs 9 keeps 7 and 8, then 7 vs 8
+    assert pairs == [(5, 10), (9, 13), (8, 11), (8, 8), (8, 9), (7, 8)]
+    assert found == 8
+
+
+def test_windows_overlap_by_two_codes():
+    low, widths = 0, [16]
+    for probe in calmodel.PROBES[:calmodel.RING_STEP]:
+        width = widths[-1]
+        _, _, step_up = probe
+        kept = width - step_up
+        widths.append(kept)
+        assert 2 * kept - width in (2, 3)
+    assert widths == [16, 9, 6, 4]
+
+
+def test_near_tie_goes_by_the_residual():
+    flat = CapTables(tuple([1000] * 16), tuple([1000] * 16))
+    assert calmodel.cap_search(flat, 1, False)[1] == 0
+    assert calmodel.cap_search(flat, -1, False)[1] == 15
+
+
+def test_ring_check_stops_the_search():
+    pairs, found, ring = calmodel.cap_search(peaked(3), 0, True)
+    assert ring and found is None
+    assert pairs[-1] == (pairs[-1][0], pairs[-1][0])
+    assert len(pairs) == calmodel.RING_STEP + 1
+
+
+def test_stuck_det_runs_to_an_end_of_the_bank():
+    assert calmodel.cap_search(peaked(3), 0, False, stuck=False)[1] == 0
+    assert calmodel.cap_search(peaked(3), 0, False, stuck=True)[1] == 15
+
+
+def test_levels_at_the_reference_point():
+    point = Point()
+    sources = calmodel.Sources.at(point)
+    tables = CapTables.from_point(point, sources)
+    # 20 mV and 12 mV on the tank at the best code, through the square law
+    assert tables.wide[7] == pytest.approx(calmodel.RECT_GAIN * 20e-3 ** 2 / 1e-9, rel=1e-6)
+    assert tables.fine[7] == pytest.approx(2e-3 / 1e-9, rel=1e-3)
+    assert max(range(16), key=lambda code: tables.fine[code]) == 7
+
+
+def test_slice_mismatch_moves_only_the_fine_table():
+    point = Point()
+    sources = calmodel.Sources.at(point)
+    plain = CapTables.from_point(point, sources)
+    drawn = CapTables.from_point(point, sources, [1.0, 1.1, 1.0, 1.0, 1.0])
+    assert drawn.wide == plain.wide
+    assert drawn.fine[7] > plain.fine[7]
+
+
+def test_ring_check_reads_tail_code_2():
+    assert Trial(tank(LSB + LSB / 2), 40e-3, Detector()).rings()
+    assert not Trial(tank(2 * LSB + LSB / 2), 40e-3, Detector()).rings()
+    assert Trial(tank(260e-6), 40e-3, Detector(), force=2).rings()
+
+
+def tracking_case(g0=260e-6, **options):
+    trial = Trial(tank(g0), 40e-3, Detector())
+    return calmodel.Case("tracking", trial, track=1, tables=peaked(9), cap_in=3, **options)
+
+
+def test_tracking_case_expects_the_peak():
+    want = tracking_case().expected()
+    assert want["cap"] == 9 and not want["error"]
+    assert want["trials"] == [16, 8, 4, 6, 5]
+
+
+def test_ring_error_restores_cap_in():
+    want = tracking_case(g0=LSB + LSB / 2, cap_in_later=12, cap_in_cycle=5).expected()
+    assert want["ring"] and want["error"] and want["code"] == 0
+    assert want["cap"] == 12
+    assert want["trials"] == []
+
+
+def test_negm_error_restores_cap_in():
+    want = tracking_case(g0=2 * 31 * LSB).expected()
+    assert want["error"] and not want["ring"]
+    assert want["cap"] == 3
+
+
+def test_interrupted_tracking_case_expects_the_codes_seen():
+    other = Trial(tank(260e-6), 40e-3, Detector())
+    # cut in the third cycle on code b of the second trial: its b has been driven
+    case = tracking_case(first=other, reset_cycle=calmodel.ZERO_CYCLES + calmodel.CAP_TRIAL_CYCLES + 5)
+    first = case.expected()["first_pairs"]
+    assert first[:2] == [(5, 10), (9, 13)]
+    assert first[2:] == [(calmodel.NOT_SEEN, calmodel.NOT_SEEN)] * 4
+    # cut on the last cycle of code a: b not yet seen
+    case = tracking_case(first=other, reset_cycle=calmodel.ZERO_CYCLES + 2)
+    assert case.expected()["first_pairs"][0] == (5, calmodel.NOT_SEEN)
+    assert case.expected()["first"] == []
+
+
+def test_tracking_calibration_length():
+    assert calmodel.TRACK_CALIBRATION_CYCLES == 122
+    assert calmodel.RING_ERROR_CYCLES == 34
+
+
+def test_centre_sweep_covers_the_bank():
+    point = Point()
+    trial = Trial(Tank.from_point(point, 7), 40e-3, Detector())
+    cases = calmodel.centre_sweep_cases(point, trial, None)
+    assert len(cases) == 2 * (15 * calmodel.SWEEP_STEPS_PER_CODE + 1)
+    assert {case.best_cap for case in cases} == set(range(16))
+    for case in cases:
+        _, found, _ = calmodel.cap_search(case.tables, case.residual, False)
+        assert case.extra_error(found) <= calmodel.EXTRA_ERROR_LIMIT, case.name
+
+
+def test_tracking_case_needs_tables():
+    with pytest.raises(ValueError):
+        calmodel.Case("bare", Trial(tank(260e-6), 40e-3, Detector()), track=1)
+
+
+def test_tracking_cases_reach_every_cycle_of_the_search():
+    cases = [case for case in calmodel.sequence_cases(tank(260e-6), peaked(7)) if case.track]
+    search = set(range(calmodel.ZERO_CYCLES, calmodel.SEARCH_CYCLES))
+    assert search <= {case.mode_cycle for case in cases}
+    assert search <= {case.reset_cycle for case in cases}
+    assert search <= {case.start_cycle + calmodel.START_LAG for case in cases if case.start_cycle != calmodel.NO_CYCLE}
