@@ -254,7 +254,7 @@ def model_points(rundir):
     points = {}
     for corner in CORNERS:
         log(f"fitting the model at {corner}")
-        model = Model.fit(corner, rundir / f"model_{corner}", view="schematic",
+        model = Model.fit(corner, rundir / f"model_{corner}", view="drawn",
                           supplies=SUPPLIES, temperatures=TEMPERATURES)
         for vdd in SUPPLIES:
             for temp in TEMPERATURES:

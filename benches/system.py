@@ -89,7 +89,8 @@ def body(setup, pairs):
             f"save {' '.join(f'v({n})' for n in nodes)} i(vsup)\n"
             f"tran {bench.MAX_STEP} {END}n 0 {bench.MAX_STEP}\n" +
             bench.pin_finds(CAL_DONE + 50) +
-            "".join(f"meas tran cap{bit} find v(cap{bit}) at={CAL_DONE + 50}n\n" for bit in range(4)) +
+            # named apart from the pins, because a vector cap0 would shadow v(cap0) in later measures
+            "".join(f"meas tran searched{bit} find v(cap{bit}) at={CAL_DONE + 50}n\n" for bit in range(4)) +
             f"meas tran idd_narrow avg i(vsup) {window(NARROW_WINDOW)}\n"
             f"meas tran idd_wide avg i(vsup) {window(WIDE_WINDOW)}\n" +
             "\n".join(measures) + "\n"
@@ -137,7 +138,7 @@ def main():
         raise SimError("no tone at the core pins")
     print(f"gain_db = {20 * math.log10(figures['vout_pp'] / figures['vin_pp']):.3f}")
 
-    searched = bench.read_bits(figures, "cap", 4, setup.vdd)
+    searched = bench.read_bits(figures, "searched", 4, setup.vdd)
     print(f"cap_code = {searched}")
     trials = read_trials(figures, setup.vdd)
     for name, (code_a, amplitude_a, code_b, amplitude_b) in trials.items():

@@ -38,12 +38,23 @@ def cell_file(cell):
     return ROOT / "cells" / f"{cell}.spice"
 
 
+def drawn_file(cell):
+    """A leaf cell's lighter extraction, refused when missing or older than its sources."""
+    extracted = EXTRACTED / f"{cell}_reduced.spice"
+    if not extracted.is_file():
+        raise SimError(f"{extracted} is missing: run make pex first")
+    for source in (ROOT / "cells" / f"{cell}.spice", ROOT / "layout" / f"{cell}.tcl"):
+        if source.stat().st_mtime > extracted.stat().st_mtime:
+            raise SimError(f"{extracted} is older than {source}: run make pex again")
+    return extracted
+
+
 class Setup:
     """Where the header and the cells come from: signoff's environment, or a corner by name."""
 
     def __init__(self, corner=None, rundir=None, view=None):
-        # view="schematic" names its own corner, also under signoff (a bench with no corners)
-        self.signoff = "SIGNOFF_HEADER" in os.environ and view != "schematic"
+        # view="schematic" or "drawn" names its own corner, also under signoff (a bench with no corners)
+        self.signoff = "SIGNOFF_HEADER" in os.environ and view not in ("schematic", "drawn")
         if self.signoff:
             self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -64,6 +75,8 @@ class Setup:
             # a bench with no corners asks for the schematic, so a stale extraction never reaches it
             if view == "schematic":
                 self.cell_files = [ROOT / "cells" / f"{cell}.spice" for cell in LEAF_CELLS]
+            elif view == "drawn":
+                self.cell_files = [drawn_file(cell) for cell in LEAF_CELLS]
             else:
                 self.cell_files = [cell_file(cell) for cell in LEAF_CELLS]
             drawn = [path.stem.removesuffix("_reduced") for path in self.cell_files if path.parent == EXTRACTED]

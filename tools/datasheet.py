@@ -63,13 +63,16 @@ PORTS = [
     ("out_p, out_n", "out", "buffer outputs, DC between about 0.7 V (ss, cold, 1.62 V) and 1.1 V"),
     ("iref", "in", "10 µA reference current sunk into the core"),
     ("tail[4:0]", "in", "negative-gm code from limqa_cal"),
-    ("cap[3:0]", "in", "capacitor-bank code, a static pin"),
+    ("cap[3:0]", "in", "capacitor-bank code from limqa_cal, the searched code or cap_in passed through"),
     ("det_en", "in", "enables the detector's comparator, from limqa_cal"),
-    ("az", "in", "auto-zeroes the comparator, from limqa_cal, high only in tail-off cycles"),
+    ("az", "in", "auto-zeroes the comparator, from limqa_cal, high only in tail-off cycles and on code a"),
+    ("cmp", "in", "puts the comparator in compare mode, from limqa_cal, high only in capacitor trials"),
     ("det", "out", "comparator output to limqa_cal, high while the tank envelope is above threshold"),
     ("clk, rst_n", "in", "10 MHz clock and active-low reset of limqa_cal"),
     ("start, mode", "in", "start a calibration, select NARROW (1) or WIDE (0)"),
+    ("track, cap_in[3:0]", "in", "search the bank code at each calibration (1), or pass cap_in through (0)"),
     ("burst", "out", "asks the source for its input burst at the start of each trial"),
+    ("burst_level", "out", "asks for the capacitor trials' continuous level instead of the negm burst"),
     ("done, error, code[4:0]", "out", "calibration finished, no valid onset found, held code"),
 ]
 
@@ -82,6 +85,18 @@ CONDITIONS = [
     ("tank coil", "27 nH, Q of 25 at 915 MHz, centre tap to vdd"),
     ("load on out_p, out_n", "mixer input, 0.25 pF per side"),
 ]
+
+CAPACITOR_TRIALS = [
+    ("3 coarse", "0 (WIDE)", "about 20 mV", "compare two codes well apart (5 and 10 first) and keep the part "
+     "nearer the larger envelope, two codes shared, so the window goes from 16 codes to 9, 6 and 4"),
+    ("1 ring check", "2", "negm burst", "threshold mode; a tank still ringing at the decision ends the "
+     "calibration with error set"),
+    ("2 fine", "2", "about 12 mV", "compare the middle pair of the last four codes, then the pair that won"),
+]
+TRACK_FIGURES = [("searched code", "cap_code", "{:.0f}"), ("best code from NARROW AC", "best_cap_code", "{:.0f}"),
+                 ("centre error at the searched code", "track_fc_error_pct", "{:.3f} %"),
+                 ("extra error against the best code", "track_extra_error_pct", "{:.3f} %"),
+                 ("tank amplitude at the searched code, fine trials", "track_tank_mv", "{:.1f} mV")]
 
 TRIAL_CYCLES = [
     ("1", "trial code", "1", "1", "the source sends a 915 MHz burst of at most 60 ns through the match"),
@@ -712,7 +727,40 @@ is part of both the NARROW and the WIDE current.
 """
 
 
-def calibration_text(trace):
+def tracking_rows(run, run_name):
+    """The system bench's tracking figures at each corner, one row a figure."""
+    printed = {corner: run.printed("system", corner) for corner in CORNERS}
+    rows = []
+    for label, name, form in TRACK_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            if name not in printed[corner]:
+                raise DatasheetError(f"system at {corner} printed no {name}")
+            cells.append(form.format(printed[corner][name]))
+        rows.append([label, *cells])
+    return table(["figure (system bench, extracted)", *CORNERS], rows)
+
+
+def tracking_text(run, run_name):
+    return f"""### Centre-frequency tracking
+
+With track high, every calibration starts with a search of the bank code. Six trials of eight cycles
+(4.8 µs) run ahead of the negm search, and a calibration takes 122 cycles, 12.2 µs. In a capacitor trial
+the source runs for six cycles. The bank sits on code a for three cycles while the comparator
+auto-zeroes on the rectified envelope, then steps to code b, and three cycles later the comparator in
+compare mode says whether the envelope at b exceeds the one held at a.
+
+{table(["trials", "tail", "tank level", "what happens"], CAPACITOR_TRIALS)}
+
+cap holds the last searched code (cap_in after reset) until a new search ends, and any error restores
+cap_in. With track low the bank follows cap_in and a calibration is as above. The whole circuit ran the
+search at each corner in the system bench of the {run_name}:
+
+{tracking_rows(run, run_name)}
+"""
+
+
+def calibration_text(trace, run, run_name):
     codes = ", ".join(str(code) for code in trace["codes"])
     return f"""## Calibration
 
@@ -722,7 +770,7 @@ cycles of the 10 MHz clock:
 
 {table(["cycles", "tail", "burst", "det_en", "what happens"], TRIAL_CYCLES)}
 
-A calibration is therefore 2 + 5 × 14 = 72 cycles, which is 7.2 µs at 10 MHz, and done is high within
+With track low a calibration is therefore 2 + 5 × 14 = 72 cycles, which is 7.2 µs at 10 MHz, and done is high within
 7.5 µs of the start. A trial calls its code oscillating when the synchronised det is high at the end of
 the wait. The search ends with c, the largest code found not to oscillate, so the onset is c + 1 and the
 held code is c − 1, two below the onset. On the model at tt the trials are codes {codes} and the held
@@ -735,7 +783,8 @@ Trial codes drive the tail whatever the mode pin says. Once done is high, mode s
 (NARROW, mode high) or forces the tail to 0 (WIDE, mode low), and it can be changed at any time
 without a new calibration. A mode change during a calibration has no effect. A start pulse during a
 calibration restarts it from the auto-zero cycles, and det_en is low outside calibration.
-"""
+
+{tracking_text(run, run_name)}"""
 
 
 def write_datasheet(run, run_name, results, models, narrow, drifts, curves, trace):
@@ -794,7 +843,7 @@ The figures are from the {run_name}, whose verdict was {verdict}.
 The tank centre is set by the cap pins. The best capacitor code at each corner of the run was
 {", ".join(f"{narrow[corner]['cap']} at {corner}" for corner in CORNERS)}.
 
-{calibration_text(trace)}
+{calibration_text(trace, run, run_name)}
 {recalibration_text(drifts, models)}
 {current_text(run)}
 ## Curves

@@ -14,7 +14,15 @@ rstart start_src start 100
 vmode mode_src 0 {vdd}
 rmode mode_src mode 100
 
-xcal clk rst_n start mode det tail4 tail3 tail2 tail1 tail0 det_en az burst_env
+* bank code passed through, code 7
+vtrack track 0 0
+vcap_in3 cap_in3 0 0
+vcap_in2 cap_in2 0 {vdd}
+vcap_in1 cap_in1 0 {vdd}
+vcap_in0 cap_in0 0 {vdd}
+
+xcal clk rst_n start mode det track cap_in3 cap_in2 cap_in1 cap_in0
++ tail4 tail3 tail2 tail1 tail0 det_en az cmp cap3 cap2 cap1 cap0 burst_env coarse_env fine_env
 + done error code4 code3 code2 code1 code0 vdd 0 limqa_cal_harness
 
 * loads of the logic outputs
@@ -25,6 +33,11 @@ ctail1 tail1 0 20f
 ctail0 tail0 0 20f
 cdet_en det_en 0 20f
 caz az 0 20f
+ccmp cmp 0 20f
+ccap3 cap3 0 20f
+ccap2 cap2 0 20f
+ccap1 cap1 0 20f
+ccap0 cap0 0 20f
 cdone done 0 20f
 cerror error 0 20f
 ccode4 code4 0 20f
@@ -59,11 +72,18 @@ meas tran c0 find v(code0) at=8.4u
 meas tran err find v(error) at=8.4u
 meas tran tl find v(tail_code) at=8.4u
 meas tran supply find v(vdd) at=8.4u
+meas tran k3 find v(cap3) at=8.4u
+meas tran k2 find v(cap2) at=8.4u
+meas tran k1 find v(cap1) at=8.4u
+meas tran k0 find v(cap0) at=8.4u
+meas tran level_area integ v(coarse_env)+v(fine_env) from=0 to=8.5u
 let half = supply/2
 let done = t_done gt 0
 let code = 16*(c4 gt half) + 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 let error = err gt half
 let tail_held = tl
+let cap = 8*(k3 gt half) + 4*(k2 gt half) + 2*(k1 gt half) + (k0 gt half)
+let level_ns = level_area*1e9
 let bursts = floor(burst_area/60e-9 + 0.5)
 let burst_ns = burst_width*1e9
 let cal_us = (t_done - t_start)*1e6
@@ -71,6 +91,8 @@ echo done = $&done
 echo code = $&code
 echo error = $&error
 echo tail_held = $&tail_held
+echo cap = $&cap
+echo level_ns = $&level_ns
 echo bursts = $&bursts
 echo burst_ns = $&burst_ns
 echo cal_us = $&cal_us

@@ -137,7 +137,7 @@ plan's 3 fF) and the CI time.
 | buffer | limqa_buffer | NMOS source followers, 250 µA a side, into 0.25 pF a side |
 | detector | limqa_detector | AC-coupled RF preamplifier on a self-biased loop, AC-coupled rectifier and auto-zeroed comparator biased from ibias, threshold 12 mV on the tank; the auto-zero switch's well goes to vdd for the hold |
 | bias | limqa_bias | mirrors from the 10 µA reference into each block's own diode |
-| calibration | limqa_cal | 5-trial successive-approximation search at 10 MHz, held code two below the onset |
+| calibration | limqa_cal | state machine at 10 MHz: with track high a coarse-to-fine search of the bank code, then a 5-trial successive-approximation search on the tail code, held code two below the onset |
 
 ## Ports
 
@@ -149,15 +149,46 @@ plan's 3 fF) and the CI time.
 | out_p, out_n | out | buffer outputs to the mixer |
 | iref | in | 10 µA reference current sunk into the core |
 | tail[4:0] | in | negative-gm code from limqa_cal |
-| cap[3:0] | in | capacitor-bank code, a static pin |
+| cap[3:0] | in | capacitor-bank code from limqa_cal (the searched code, or cap_in passed through) |
 | det_en | in | enables the detector's comparator, from limqa_cal |
 | az | in | auto-zeroes the comparator, from limqa_cal, high only in tail-off cycles |
+| cmp | in | puts the comparator in compare mode, from limqa_cal, high only in capacitor trials |
 | det | out | high while the tank envelope is above threshold |
 
-limqa_cal adds clk, rst_n, start, mode (1 NARROW, 0 WIDE), burst, done, error
-and code[4:0]. A calibration is two auto-zero cycles and five trials of 14
-cycles (burst, nine cycles of wait, two of synchroniser, two with the tail off
-and az high), 7.2 µs at 10 MHz.
+limqa_cal adds the pins below.
+
+| pin | dir | function |
+|---|---|---|
+| clk, rst_n | in | 10 MHz clock and active-low reset |
+| start | in | starts a calibration (so does reset) |
+| mode | in | NARROW (1) or WIDE (0), acting only once done is high |
+| track | in | searches the bank code at each calibration (1), or passes cap_in through (0); read when a calibration starts |
+| cap_in[3:0] | in | static bank code, used with track low and restored after an error |
+| burst | out | asks the bench source for its input |
+| burst_level | out | asks for the capacitor trials' continuous level instead of the 60 ns negm burst |
+| done, error, code[4:0] | out | calibration finished, no valid onset or a ring at tail code 2, held tail code |
+
+A negm trial is 14 cycles (burst, nine cycles of wait, two of synchroniser, two
+with the tail off and az high). With track low a calibration is two auto-zero
+cycles and five negm trials, 7.2 µs at 10 MHz. With track high it starts with
+the capacitor search, 4.8 µs of six 8-cycle trials, and then runs the negm
+search at the searched code, 12.2 µs in all:
+
+| trials | tail | what happens |
+|---|---|---|
+| 3 coarse | 0 (WIDE) | compare two codes well apart (5 and 10 first) and keep the part of the window nearer the larger envelope, with two codes shared, so the window goes from 16 codes to 9, 6 and 4 |
+| 1 ring check | 2 | a negm-style burst in threshold mode; a tank still ringing at the decision ends the calibration with error set |
+| 2 fine | 2 | compare the middle pair of the last four codes, then the pair that won |
+| 5 negm | search | the successive-approximation search on the tail code at the searched bank code |
+
+In a capacitor trial the source runs for six cycles. The bank sits on code a
+for three cycles while the comparator auto-zeroes on the rectified envelope,
+then steps to code b, and three cycles later the comparator (in compare mode,
+with no threshold step) says whether the envelope at b exceeds the one held at
+a. The coarse trials take about 20 mV on the tank at the best code and the fine
+trials about 12 mV, inside the detector preamplifier's linear range. cap holds
+the last searched code (cap_in after reset) until a new search ends, so the bank
+only steps inside a calibration, and any error restores cap_in.
 
 ## Using it
 
