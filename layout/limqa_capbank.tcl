@@ -12,6 +12,9 @@ namespace eval capbank {
     variable slots {3 2 3 2 3 1 3 0 - 3 1 3 2 3 2 3}
     # each bit's bias resistors sit under the gap after this slot, so its node lines drop straight down
     variable drops {6 4 2 0}
+    # bias segment length per bit, as in the schematic
+    variable bias_length {43.2 25.2 16.25 7.25}
+    variable level_width 8.0
 }
 
 proc capbank::um {value} {
@@ -154,7 +157,8 @@ proc capbank::pair {x p_y n_y p_width n_width {n_source_y ""}} {
 }
 
 proc limqa_capbank_draw {outdir fixed_side} {
-    namespace upvar ::capbank unit_side unit_side pitch pitch switch_width switch_width slots slots drops drops
+    namespace upvar ::capbank unit_side unit_side pitch pitch switch_width switch_width slots slots drops drops \
+        bias_length bias_length level_width level_width
     load limqa_capbank -force
     snap internal
 
@@ -343,16 +347,18 @@ proc limqa_capbank_draw {outdir fixed_side} {
     # bias resistors, twelve segments a bit
     # The node a chain runs left and the node b chain right from the middle pair, where the drops
     # land. Their outer ends meet at the level node.
-    set bar_y [expr {$bar_top - 28.8}]
     set bar_pitch 0.83
     for {set bit 0} {$bit < 4} {incr bit} {
         set center $x_drop($bit)
-        capbank::place bias$bit $center $bar_y 0 sky130_fd_pr__res_high_po_0p35 l 53.5 nx 12 guard 0
+        set length [lindex $bias_length $bit]
+        set bar_half [expr {$length / 2.0 + 2.05}]
+        set bar_y [expr {$bar_top - $bar_half}]
+        capbank::place bias$bit $center $bar_y 0 sky130_fd_pr__res_high_po_0p35 l $length nx 12 guard 0
         for {set j 0} {$j < 12} {incr j} {
             set bar_x($j) [expr {$center + ($j - 5.5) * $bar_pitch}]
         }
         foreach j {0 2 4 6 8 10} {
-            capbank::rect metal1 [expr {$bar_x($j) - 0.125}] [expr {$bar_y - 28.8}] [expr {$bar_x([expr {$j + 1}]) + 0.125}] [expr {$bar_y - 28.3}]
+            capbank::rect metal1 [expr {$bar_x($j) - 0.125}] [expr {$bar_y - $bar_half}] [expr {$bar_x([expr {$j + 1}]) + 0.125}] [expr {$bar_y - $bar_half + 0.5}]
         }
         foreach j {1 3 7 9} {
             capbank::rect metal1 [expr {$bar_x($j) - 0.125}] [expr {$bar_top - 0.5}] [expr {$bar_x([expr {$j + 1}]) + 0.125}] $bar_top
@@ -367,18 +373,21 @@ proc limqa_capbank_draw {outdir fixed_side} {
     set logic_y [expr {$y_vss - 1.3}]
     set p_row [expr {$logic_y - 2.0}]
     set n_row [expr {$logic_y - 5.8}]
-    set level_row [expr {$logic_y - 9.2}]
+    # the level PMOS keeps its top edge and grows downward
+    set level_drop [expr {$level_width - 0.84}]
+    set level_row [expr {$logic_y - 9.2 - $level_drop / 2.0}]
     set foot_row [expr {$n_row - 0.8}]
     set logic_end [expr {$logic_x + 36.0}]
     capbank::rect nwell [expr {$logic_x - 1.2}] [expr {$p_row - 1.2}] $logic_end [expr {$logic_y + 0.5}]
-    capbank::rect nwell [expr {$logic_x - 1.2}] [expr {$logic_y - 11.5}] $logic_end [expr {$logic_y - 8.0}]
+    capbank::rect nwell [expr {$logic_x - 1.2}] [expr {$logic_y - 11.8 - $level_drop}] $logic_end [expr {$logic_y - 8.0}]
     set vdd_x [capbank::tap n [expr {$logic_x - 0.9}] [expr {$logic_end - 0.5}] $logic_y]
     set vss_x [capbank::tap p [expr {$logic_x - 0.9}] [expr {$logic_end - 0.5}] [expr {$logic_y - 7.3}]]
-    set well_x [capbank::tap n [expr {$logic_x - 0.9}] [expr {$logic_end - 0.5}] [expr {$logic_y - 11.0}]]
+    set well_y [expr {$logic_y - 11.3 - $level_drop}]
+    set well_x [capbank::tap n [expr {$logic_x - 0.9}] [expr {$logic_end - 0.5}] $well_y]
     capbank::via1 $vdd_x $logic_y
     capbank::rect metal1 [expr {$vss_x - 0.15}] [expr {$logic_y - 7.3}] [expr {$vss_x + 0.15}] $n_row
     capbank::via1 $vss_x $n_row
-    capbank::rect metal1 [expr {$well_x - 0.15}] [expr {$logic_y - 11.0}] [expr {$well_x + 0.15}] $level_row
+    capbank::rect metal1 [expr {$well_x - 0.15}] $well_y [expr {$well_x + 0.15}] $level_row
     capbank::via1 $well_x $level_row
     for {set bit 0} {$bit < 4} {incr bit} {
         set base [expr {$logic_x + 9.0 * $bit}]
@@ -390,10 +399,12 @@ proc limqa_capbank_draw {outdir fixed_side} {
         capbank::place driver_p$bit $x_driver $p_row 0 sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0
         capbank::place driver_n$bit $x_driver $n_row 0 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0
         capbank::place level_n$bit $x_level $n_row 0 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0
-        capbank::place level_p$bit $x_level $level_row 0 sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0
+        capbank::place level_p$bit $x_level $level_row 0 sky130_fd_pr__pfet_01v8_lvt w $level_width l 0.35 nf 1 guard 0
         capbank::pair $x_buffer $p_row $n_row 0.84 0.42 $foot_row
         capbank::pair $x_driver $p_row $n_row 0.84 0.42
-        capbank::pair $x_level $level_row $n_row 0.84 0.42
+        capbank::pair $x_level $level_row $n_row $level_width 0.42
+        # the LVT source strip sits further out, so the stub is as tall as the via pad
+        capbank::rect metal1 [expr {$x_level - 0.93}] [expr {$level_row - 0.18}] [expr {$x_level - 0.3}] [expr {$level_row + 0.18}]
 
         # buffer output to the driver gate, driver output to the level gate
         set y [expr {$logic_y - 3.9}]
@@ -450,11 +461,6 @@ proc limqa_capbank_draw {outdir fixed_side} {
     capbank::line $y [list $jog $x]
     capbank::rect metal2 [expr {$jog - 0.15}] $y [expr {$jog + 0.15}] $p_row
     capbank::line $p_row [list [expr {$logic_x - 0.5}] $jog]
-    # off level from the link after ten bars
-    set x [expr {($bar_x(9) + $bar_x(10)) / 2.0}]
-    capbank::rect metal1 [expr {$x - 0.125}] [expr {$level_row - 0.1}] [expr {$x + 0.125}] [expr {$ladder_top - 0.3}]
-    capbank::via1 $x $level_row
-    capbank::line $level_row [list $well_x $x]
     # vss at the last top end, down beside the ladder
     set x [expr {$bar_x(19) + 0.6}]
     capbank::rect metal1 [expr {$bar_x(19) - 0.125}] [expr {$ladder_top - 0.3}] [expr {$x + 0.125}] $ladder_top
@@ -467,6 +473,99 @@ proc limqa_capbank_draw {outdir fixed_side} {
     capbank::via1 $x $foot_row
     capbank::line $foot_row [list [expr {$logic_x + 0.25}] $x]
     capbank::pin vss metal2 [expr {$vss_x - 0.1}] [expr {$n_row - 0.1}] [expr {$vss_x + 0.1}] [expr {$n_row + 0.1}]
+
+    # off level follower and its replica string under the logic, with a substrate tap above them
+    set tap_y [expr {$well_y - 1.45}]
+    set device_y [expr {$well_y - 6.75}]
+    set y_vdd [expr {$well_y - 12.15}]
+    set y_follow [expr {$well_y - 12.75}]
+    set y_foot [expr {$well_y - 13.35}]
+    set y_off [expr {$well_y - 13.95}]
+    set y_ground [expr {$well_y - 14.55}]
+    set string_top [expr {$well_y - 15.35}]
+    set x_follower [expr {$logic_x + 3.0}]
+    set x_upper [expr {$logic_x + 6.5}]
+    set x_lower [expr {$logic_x + 9.5}]
+    set x_riser [expr {$logic_x + 29.5}]
+    set x_vdd_drop [expr {$logic_end - 0.2}]
+    set x_vss_drop [expr {$logic_end - 1.1}]
+    set tap_x [capbank::tap p $logic_x [expr {$logic_x + 12.0}] $tap_y]
+    capbank::rect metal1 [expr {$tap_x - 0.15}] [expr {$y_ground - 0.18}] [expr {$tap_x + 0.15}] $tap_y
+    capbank::via1 $tap_x $y_ground
+
+    foreach {name x width} [list follower $x_follower 8.0 replica_upper $x_upper 1.0 replica_lower $x_lower 1.0] {
+        capbank::place $name $x $device_y 0 sky130_fd_pr__nfet_01v8_lvt w $width l 0.5 nf 1 guard 0
+        set half [expr {$width / 2.0}]
+        capbank::pad $x [expr {$device_y + $half + 0.39}] 1
+        capbank::pad $x [expr {$device_y - $half - 0.39}] -1
+        # source and drain stubs out to x -/+ 0.9
+        foreach side {-1 1} {
+            capbank::rect metal1 [expr {$x + ($side < 0 ? -1.05 : 0.3)}] [expr {$device_y - 0.15}] \
+                [expr {$x + ($side < 0 ? -0.3 : 1.05)}] [expr {$device_y + 0.15}]
+        }
+    }
+    # follower: drain on vdd, gate on the string, source on the off level
+    set bottom [expr {$device_y - 4.0 - 0.79}]
+    capbank::rect metal1 [expr {$x_follower - 0.145}] [expr {$y_follow - 0.18}] [expr {$x_follower + 0.145}] $bottom
+    capbank::via1 $x_follower $y_follow
+    capbank::rect metal1 [expr {$x_follower + 0.75}] [expr {$y_vdd - 0.18}] [expr {$x_follower + 1.05}] $device_y
+    capbank::via1 [expr {$x_follower + 0.9}] $y_vdd
+    capbank::rect metal1 [expr {$x_follower - 1.05}] [expr {$y_off - 0.18}] [expr {$x_follower - 0.75}] $device_y
+    capbank::via1 [expr {$x_follower - 0.9}] $y_off
+    # replicas: each gate joins its drain, the upper source meets the lower drain
+    set bottom [expr {$device_y - 0.5 - 0.79}]
+    foreach x [list $x_upper $x_lower] {
+        capbank::rect metal1 [expr {$x - 0.145}] $bottom [expr {$x + 1.05}] [expr {$bottom + 0.4}]
+        capbank::rect metal1 [expr {$x + 0.75}] $bottom [expr {$x + 1.05}] [expr {$device_y + 0.15}]
+    }
+    capbank::rect metal1 [expr {$x_upper + 0.75}] [expr {$y_follow - 0.18}] [expr {$x_upper + 1.05}] $bottom
+    capbank::via1 [expr {$x_upper + 0.9}] $y_follow
+    capbank::via1 [expr {$x_upper - 0.9}] $device_y
+    capbank::via1 [expr {$x_lower + 0.9}] $device_y
+    capbank::line $device_y [list [expr {$x_upper - 0.9}] [expr {$x_lower + 0.9}]]
+    capbank::rect metal1 [expr {$x_lower - 1.05}] [expr {$y_foot - 0.18}] [expr {$x_lower - 0.75}] $device_y
+    capbank::via1 [expr {$x_lower - 0.9}] $y_foot
+
+    # replica string and follower sink, 34 bars in three serpentines with every end at the top:
+    # vdd to the follower gate (12), replica foot to vss (12), off level to vss (10)
+    set string_half [expr {20.0 / 2.0 + 2.05}]
+    set string_y [expr {$string_top - $string_half}]
+    set string_x [expr {$logic_x + 4.5 + 16.5 * $bar_pitch}]
+    capbank::place string $string_x $string_y 0 sky130_fd_pr__res_high_po_0p35 l 20 nx 34 guard 0
+    for {set j 0} {$j < 34} {incr j} {
+        set bar_x($j) [expr {$logic_x + 4.5 + $j * $bar_pitch}]
+    }
+    foreach {first last} {0 11 12 23 24 33} {
+        for {set j $first} {$j < $last} {incr j} {
+            if {($j - $first) % 2 == 0} {
+                set y0 [expr {$string_y - $string_half}]
+            } else {
+                set y0 [expr {$string_top - 0.5}]
+            }
+            capbank::rect metal1 [expr {$bar_x($j) - 0.125}] $y0 [expr {$bar_x([expr {$j + 1}]) + 0.125}] [expr {$y0 + 0.5}]
+        }
+    }
+    foreach {j y} [list 0 $y_vdd 11 $y_follow 12 $y_foot 23 $y_ground 24 $y_off 33 $y_ground] {
+        capbank::rect metal1 [expr {$bar_x($j) - 0.125}] [expr {$string_top - 0.3}] [expr {$bar_x($j) + 0.125}] [expr {$y + 0.1}]
+        capbank::via1 $bar_x($j) $y
+    }
+
+    # the lines, with vdd and vss brought down on metal 3 from the logic's own lines
+    capbank::line $y_vdd [list [expr {$x_follower + 0.9}] $x_vdd_drop]
+    capbank::line $y_follow [list $x_follower $bar_x(11)]
+    capbank::line $y_foot [list [expr {$x_lower - 0.9}] $bar_x(12)]
+    capbank::line $y_off [list [expr {$x_follower - 0.9}] $x_riser]
+    capbank::line $y_ground [list $tap_x $x_vss_drop]
+    foreach {x y_top y_bottom} [list $x_vdd_drop $logic_y $y_vdd $x_vss_drop $n_row $y_ground] {
+        capbank::rect metal3 [expr {$x - 0.2}] [expr {$y_bottom - 0.19}] [expr {$x + 0.2}] [expr {$y_top + 0.19}]
+        capbank::via2 $x $y_top
+        capbank::via2 $x $y_bottom
+    }
+    # off level up to the level PMOS sources and their well
+    capbank::rect metal1 [expr {$x_riser - 0.15}] [expr {$y_off - 0.18}] [expr {$x_riser + 0.15}] [expr {$level_row + 0.18}]
+    capbank::via1 $x_riser $level_row
+    capbank::via1 $x_riser $y_off
+    capbank::line $level_row [list $well_x $x_riser [expr {$logic_x + 9.0 * 3 + 6.25}]]
 
     select top cell
     file mkdir $outdir
