@@ -257,6 +257,26 @@ Drawn core's tank 2.6% low
    centre, midway between the ss and ff reach margins of the previous
    extraction.
 
+Bank step took microseconds to settle under a running source
+   A capacitor trial reads the tank about 200 ns after the bank steps. The
+   bank-step bench (``signoff sim signoff/limqa.toml bankstep`` at ss and ff,
+   extracted core) found the envelope of a 7 to 8 or 6 to 9 step still 2 to 6%
+   off at 600 ns at ss, and the tank's centre 1000 to 2200 ppm off at the
+   read. A bit that turns off kicks its switch nodes to about −0.2 V with
+   its channel charge, and they then crept toward vdd/2 through 300 kΩ from
+   the middle of the 1 MΩ ladder. That tap collapsed from 0.99 to 0.50 V at
+   ff when bits turned off, and at ss and −40 °C the level PMOS sat in weak
+   inversion. The off level now comes from an LVT NMOS follower on about
+   4 µA, whose gate sits on a replica string so that the level tracks vdd/2,
+   the level PMOS is an 8 µm LVT device, and the nodes' resistors scale with
+   the bit (250, 150, 100 and 50 kΩ), so every bit settles at about the same
+   rate. We tried the scaled resistors alone first, which changed nothing,
+   because the tap and the level PMOS were the bottleneck. The worst settle is
+   now 101 ns at ss and 67 ns at ff, and the centre is at most 39 ppm off at
+   the read. Code 0's loss rose by about 4 µS at every corner (20.6 µS at
+   ss), and the worst code is still 15 at 41.9 µS, where every bit is on. The
+   bank draws 5.5 to 9 µA instead of 1.4 µA.
+
 Detector
 --------
 

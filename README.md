@@ -133,7 +133,7 @@ plan's 3 fF) and the CI time.
 |---|---|---|
 | gain stage | limqa_gain | pseudo-differential common-source pair with NMOS cascodes, 330 µA a side at gm/ID near 18 |
 | negative-gm cell | limqa_negm | 31 cross-coupled units in binary slices of 1, 2, 4, 8 and 16, 23 µA a unit; each slice's tails sit under its enable switch and a cascode with its gate on vdd, which keeps the tails inside 1.98 V at full tank swing |
-| capacitor bank | limqa_capbank | fixed MIM plus four binary bits of MIM, series NMOS switch, MIM; each switch is two half-width devices contacted along the whole strip, the drivers run on a rail at 0.95 vdd, off switch nodes sit at vdd/2 through 300 kΩ |
+| capacitor bank | limqa_capbank | fixed MIM plus four binary bits of MIM, series NMOS switch, MIM; each switch is two half-width devices contacted along the whole strip, the drivers run on a rail at 0.95 vdd, off switch nodes sit near vdd/2, on a level from an LVT source follower, through 250, 150, 100 and 50 kΩ for bits 0 to 3, so every bit settles within about 100 ns of a step |
 | buffer | limqa_buffer | NMOS source followers, 250 µA a side, into 0.25 pF a side |
 | detector | limqa_detector | AC-coupled RF preamplifier on a self-biased loop, AC-coupled rectifier and auto-zeroed comparator biased from ibias, threshold 12 mV on the tank; the auto-zero switch's well goes to vdd for the hold |
 | bias | limqa_bias | mirrors from the 10 µA reference into each block's own diode |
