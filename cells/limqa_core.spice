@@ -6,7 +6,7 @@ xbank tank_p_bank tank_n_bank cap3 cap2 cap1 cap0 vdd vss limqa_capbank
 xnegm tank_p_spine tank_n_spine tail4 tail3 tail2 tail1 tail0 ib_negm vdd vss limqa_negm
 xgain in_p in_n tank_p_spine tank_n_spine ib_gain vdd vss limqa_gain
 xbuffer tank_p_spine tank_n_spine out_p out_n ib_buf vdd vss limqa_buffer
-xdetector tank_p_spine tank_n_spine det_en az det ib_det vdd vss limqa_detector
+xdetector tank_p_spine tank_n_spine det_en az cmp det ib_det vdd vss limqa_detector
 xbias iref ib_gain ib_buf ib_negm ib_det vdd vss limqa_bias
 
 * tank route

@@ -1,12 +1,18 @@
 * Tank envelope detector with RF preamplifier, rectifier and auto-zeroed comparator
-.subckt limqa_detector tank_p tank_n det_en az det ibias vdd vss
+.subckt limqa_detector tank_p tank_n det_en az cmp det ibias vdd vss
 
 * comparator bias from the reference
 * The comparator runs from the 10 uA reference rather than the beta multiplier, so its
 * current and speed hold at ss and -40 C and its current does not rise at ff.
+* The load diodes sit on vcomp, not vdd, so the loads' current does not follow the drop across
+* xmhd as the later stages switch. The first stage has a diode of its own, because the second
+* stage's swing kicks pcomp through its gate-drain capacitance, and through a shared pcomp
+* that kick moved the first stage by several hundred uV at its input.
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, about 0.75 V
 xmcn pcomp ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
-xmcd pcomp pcomp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the comparator loads
+xmcd pcomp pcomp vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the second stage's load
+xmcn1 pcomp1 ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, as xmcn
+xmcd1 pcomp1 pcomp1 vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmcd, for the first stage's load
 * start-up: kick stays high, and xmst pulls on the PMOS mirror, until nbias comes up
 xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, 0.8 to 2.2 uA over the corners
 xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a whole unit, so it sinks several times what xmsu gives
@@ -65,12 +71,14 @@ xcr rect vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF against the 1.8 GHz r
 * threshold
 * While az is high the comparator input settles at its trip point. The falling az edge then
 * pulls it down by vdd*cth/(total), so rect must rise by vdd*cth/cc before det goes high.
+* In compare mode (cmp high) step stays low, so det rises as soon as rect passes the level
+* that it held when az fell.
 xcc_1 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF, sets the threshold with xcth
 xcc_2 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF
 xcc_3 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF
 xcc_4 rect sense sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ a quarter of 3.2 pF
-xcth az_local sense sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 $ 3.6 fF, 2.0 mV at rect before the wiring on sense
-xmaz sense az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles sense within the first auto-zero, injects under 1 mV
+xcth step sense sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 $ 3.6 fF, 2.0 mV at rect before the wiring on sense
+xmaz sense az_local amp1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, 7 kOhm at ss and -40 C against 43 kOhm for the standard device
 * The PMOS half keeps the switch on at ss and 1.62 V, where the trip point sits too near vdd
 * for the NMOS alone. Its well follows amp1 only while az is high, so it has no body effect
 * there, and goes to vdd for the hold. A well left on amp1 forward-biases the junction on
@@ -79,11 +87,24 @@ xmazp sense az_b amp1 azwell sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=
 xmwn azwell az_local amp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
 xmwp azwell az_local vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
 
+* Injection dummies. Each switch's gate, channel and well step on sense is met by a dummy
+* with both ends on sense that steps the other way at the same edge. The PMOS dummy's well
+* (dwell) mirrors azwell: at vdd while az is high, then at vrep, which sits within 40 mV of
+* the trip point at every corner. With det_en low it stays at vdd like azwell, so the idle
+* sense node leaks towards the same level as before and the first auto-zero still settles at
+* ss within its two cycles.
+xmazd sense az_b sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xmaz, for half its channel charge
+xmazpd sense az_local sense dwell sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ least injection over tt, ss and ff on the schematic
+xmdp dwell az_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
+xmdp2 dwell det_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
+xmdn dwell az_b dwell_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
+xmdn2 dwell_mid det_en vrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges the well
+
 * comparator
 xmhd vcomp det_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small drop at 45 uA
 * Current-source loads set the first two stages' speed, because inverters at their trip point
 * run in deep subthreshold at ss and -40 C and take most of the wait to recover.
-xma1p amp1 pcomp vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA slews sense onto its trip point within the first auto-zero
+xma1p amp1 pcomp1 vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA slews sense onto its trip point within the first auto-zero
 xma1n amp1 sense vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ auto-zeroed to its own gate voltage
 xma2p amp2 pcomp vcomp vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the first stage
 xma2n amp2 amp1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the first stage, so amp1 biases it
@@ -105,6 +126,12 @@ xmep det_en_b det_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=
 xmen det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
 xmzp1 az_b az vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
 xmzn1 az_b az vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
-xmzp2 az_local az_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full-swing step for xcth
-xmzn2 az_local az_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ full-swing step for xcth
+xmzp2 az_local az_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xmzn2 az_local az_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+
+* threshold step, NOR of az_b and cmp
+xmsp1 step_mid cmp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full-swing step for xcth
+xmsp2 step az_b step_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full-swing step for xcth
+xmsn1 step az_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xmsn2 step cmp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
 .ends limqa_detector

@@ -97,15 +97,16 @@ proc detector_row {name kind x y gap items below above {contacts 100}} {
             set cursor [expr {$cursor + 0.6 + 0.5}]
             continue
         }
-        lassign $item w l source drain gate
+        lassign $item w l source drain gate flavour
         incr detector_count
         if {$kind eq "p"} {
             detector_box [expr {$cursor - 0.18}] [expr {$y - 0.31}] [expr {$cursor - 0.18}] [expr {$y - 0.31}]
             magic::gencell sky130::sky130_fd_pr__pfet_01v8 ${name}_$detector_count w $w l $l nf 1 guard 0 \
                 topc 1 botc 0 viasrc $contacts viadrn $contacts viagate 100
         } else {
+            set device [expr {$flavour eq "lvt" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__nfet_01v8"}]
             detector_box $cursor [expr {$y - 0.13}] $cursor [expr {$y - 0.13}]
-            magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_$detector_count w $w l $l nf 1 guard 0 \
+            magic::gencell sky130::$device ${name}_$detector_count w $w l $l nf 1 guard 0 \
                 topc 1 botc 0 viasrc $contacts viadrn $contacts viagate 100
         }
         foreach {net stub} [list $source [expr {$cursor + 0.145}] $drain [expr {$cursor + 0.435 + $l}]] {
@@ -345,64 +346,70 @@ proc limqa_detector_draw {outdir} {
     set vdd_dummy {8 2 vdd vdd vdd}
     set items [list {tap vdd} $vdd_dummy {8 2 vdd nbias pbias} {8 2 vdd pbias pbias} {8 2 vdd vgate pbias} \
                    $vdd_dummy {tap vdd} {0.42 8 vdd kick vss} {8 0.15 vdd vcomp det_en_b} \
-                   {8 0.15 vdd vcomp det_en_b} {2 1 vdd pcomp pcomp} {tap vdd}]
-    set above [detector_tracks {vss vdd pbias pcomp det_en_b} $y_next -$pitch]
+                   {8 0.15 vdd vcomp det_en_b} {2 1 vcomp pcomp pcomp} {2 1 vcomp pcomp1 pcomp1} {tap vdd}]
+    set above [detector_tracks {vss vdd pbias pcomp pcomp1 det_en_b} $y_next -$pitch]
     set y [expr {[dict get $above det_en_b] - 0.55 - [detector_row_top $items p]}]
-    set below [detector_tracks {vdd nbias pbias vgate kick vcomp pcomp} [expr {$y - 0.6}] -$pitch]
+    set below [detector_tracks {vdd nbias pbias vgate kick vcomp pcomp pcomp1} [expr {$y - 0.6}] -$pitch]
     set right_b [detector_row bias_p p 0 $y 0.3 $items $below $above]
     detector_point vgate [dict get $below vgate] $strip_x
     detector_via2 $strip_x [dict get $below vgate]
     detector_paint m3 [expr {$strip_x - 0.2}] [dict get $below vgate] [expr {$strip_x + 0.2}] $vgate_top
-    set y_next [expr {[dict get $below pcomp] - 1.2}]
+    set y_next [expr {[dict get $below pcomp1] - 1.2}]
 
     # Comparator loads, common-centroid with dummies, then the logic PMOS. The auto-zero
-    # PMOS sits in a well of its own (azwell) at the right end.
+    # PMOS and its injection dummy sit at the right end, each in a well of its own (azwell,
+    # dwell).
     set load_dummy {4 1 vdd vdd vdd}
-    set items [list {tap vdd} $load_dummy {4 1 vcomp amp1 pcomp} {4 1 vcomp amp2 pcomp} {4 1 vcomp amp2 pcomp} \
-                   {4 1 vcomp amp1 pcomp} $load_dummy {tap vdd} {0.42 0.15 vdd azwell az_local} \
-                   {0.84 1 vcomp amp3 amp2} {1 0.15 vcomp amp4 amp3} {1 0.15 vdd gated amp4} \
-                   {1 0.15 vdd gated det_en} {2 0.15 vdd det gated} {1 0.15 vdd det_en_b det_en} \
-                   {1 0.15 vdd az_b az} {1 0.15 vdd az_local az_b} {tap vdd}]
+    set items [list {tap vdd} $load_dummy {4 1 vcomp amp1 pcomp1} {4 1 vcomp amp2 pcomp} {4 1 vcomp amp2 pcomp} \
+                   {4 1 vcomp amp1 pcomp1} $load_dummy {tap vdd} {0.42 0.15 vdd azwell az_local} \
+                   {0.42 0.15 vdd dwell az_b} {0.42 0.15 vdd dwell det_en} {0.84 1 vcomp amp3 amp2} {1 0.15 vcomp amp4 amp3} \
+                   {1 0.15 vdd gated amp4} {1 0.15 vdd gated det_en} {2 0.15 vdd det gated} \
+                   {1 0.15 vdd det_en_b det_en} {1 0.15 vdd az_b az} {1 0.15 vdd az_local az_b} \
+                   {1 0.15 vdd step_mid cmp} {1 0.15 step_mid step az_b} {tap vdd}]
     set well_items [list {tap azwell} {2 0.15 amp1 sense az_b}]
-    set above [detector_tracks {vdd pcomp amp2 amp3 amp4 det_en gated az az_b az_local} $y_next -$pitch]
+    set dummy_items [list {tap dwell} {1.2 0.15 sense sense az_local}]
+    set above [detector_tracks {vdd pcomp pcomp1 amp2 amp3 amp4 det_en gated az cmp az_b az_local} $y_next -$pitch]
     set y [expr {[dict get $above az_local] - 0.55 - [detector_row_top $items p]}]
-    set below [detector_tracks {vdd sense vcomp amp1 amp2 azwell amp3 amp4 gated det det_en_b az_b az_local} \
-                   [expr {$y - 0.6}] -$pitch]
+    set below [detector_tracks {vdd sense vcomp amp1 amp2 azwell dwell amp3 amp4 gated det det_en_b az_b az_local \
+                                step_mid step} [expr {$y - 0.6}] -$pitch]
     set right_p [detector_row comparator_p p 0 $y 0.3 $items $below $above]
     set right_w [detector_row autozero_p p [expr {$right_p + 2.2}] $y 0.3 $well_items $below $above]
-    set y_next [expr {[dict get $below az_local] - 1.2}]
+    set right_w [detector_row autozero_dummy_p p [expr {$right_w + 2.2}] $y 0.3 $dummy_items $below $above]
+    set y_next [expr {[dict get $below step] - 1.2}]
 
     # Comparator inputs, common-centroid with dummies, the switches, the reference mirror and
     # the logic NMOS
     set input_dummy {4 0.5 vss vss vss}
     set items [list {tap vss} $input_dummy {4 0.5 vss amp1 sense} {4 0.5 vss amp2 amp1} {4 0.5 vss amp2 amp1} \
-                   {4 0.5 vss amp1 sense} $input_dummy {tap vss} {1 0.15 amp1 sense az_local} \
+                   {4 0.5 vss amp1 sense} $input_dummy {tap vss} {1 0.15 amp1 sense az_local lvt} \
                    {0.42 0.15 amp1 azwell az_local} {2 0.5 vss ibias ibias} {1 0.5 vss pcomp ibias} \
                    {1 0.5 vss pbias kick} {2.5 0.15 vrep vgate vgate} {tap vss} \
                    {0.42 1 vss amp3 amp2} {0.5 0.15 vss amp4 amp3} {1 0.15 stack gated amp4} \
                    {1 0.15 vss stack det_en} {1 0.15 vss det gated} {0.5 0.15 vss det_en_b det_en} \
-                   {0.5 0.15 vss az_b az} {0.5 0.15 vss az_local az_b} {tap vss}]
-    set above [detector_tracks {vss sense amp1 az_local ibias kick vgate amp2 amp3 amp4 det_en gated az az_b} \
+                   {0.5 0.15 vss az_b az} {0.5 0.15 vss az_local az_b} {0.5 0.15 vss step az_b} \
+                   {0.5 0.15 vss step cmp} {tap vss} {0.5 0.15 sense sense az_b lvt} {0.42 0.15 dwell_mid dwell az_b} {0.42 0.15 vrep dwell_mid det_en} \
+                   {1 0.5 vss pcomp1 ibias} {tap vss}]
+    set above [detector_tracks {vss sense amp1 az_local ibias kick vgate amp2 amp3 amp4 det_en gated az cmp az_b} \
                    $y_next -$pitch]
     set y [expr {[dict get $above az_b] - 0.55 - [detector_row_top $items n]}]
-    set below [detector_tracks {vss sense amp1 amp2 azwell ibias pcomp pbias vrep vgate amp3 amp4 stack gated \
-                                det det_en_b az_b az_local} [expr {$y - 0.6}] -$pitch]
+    set below [detector_tracks {vss sense amp1 amp2 azwell dwell ibias pcomp pcomp1 pbias vrep dwell_mid vgate amp3 amp4 \
+                                stack gated det det_en_b az_b az_local step} [expr {$y - 0.6}] -$pitch]
     set right_n [detector_row comparator_n n 0 $y 0.3 $items $below $above]
-    set bottom_edge [expr {[dict get $below az_local] - 0.8}]
+    set bottom_edge [expr {[dict get $below step] - 0.8}]
 
     # channel
     set rows_right [expr {max($cluster_right, $right_m, $right_b, $right_w, $right_n, 25.0) + 1.0}]
 
     # passives right of the channel, placed once the channel's width is known
     set local {out1_p out1_n out2_p out2_n gate_p gate_n rin_p rin_n vgate_left stack}
-    set ports {tank_p tank_n det_en az det ibias vdd vss}
-    set passive_nets {sense vdd vgate rect az_local degen}
+    set ports {tank_p tank_n det_en az cmp det ibias vdd vss}
+    set passive_nets {sense vdd vgate rect step degen}
     set counts [dict create]
     dict for {key xs} $detector_lines {
         dict incr counts [lindex $key 0]
     }
     set buses {}
-    foreach net [concat {vss} $passive_nets [dict keys $counts] {det_en az det ibias}] {
+    foreach net [concat {vss} $passive_nets [dict keys $counts] {det_en az cmp det ibias}] {
         if {$net in $local || $net in $buses} {
             continue
         }
@@ -438,7 +445,7 @@ proc limqa_detector_draw {outdir} {
 
     # Threshold capacitors side by side: xcc as four 20 um units in a column with their
     # bottom plates (sense) in one m3 sheet, and xcth at the sheet's lower right corner, so the
-    # az_local strap stays short
+    # step strap stays short
     set cc_side 20
     set cc_rows 4
     set unit_w [expr {$cc_side + 1.86}]
@@ -465,10 +472,10 @@ proc limqa_detector_draw {outdir} {
     set x [expr {$px + $half}]
     detector_paint m4 [expr {$x - 0.5}] [expr {$cc_y - 1.4}] [expr {$x + 0.5}] [expr {$cc_y + [lindex $units_xy end] + $half}]
 
-    # sense nearest the sheet, then rect, so rect shields sense from az_local
+    # sense nearest the sheet, then rect, so rect shields sense from step
     detector_bottom_pin sense [expr {$px + 0.3}] [expr {$cc_y - 2.5}] $cc_y m4
     detector_top_pin rect [expr {$px + $half}] [expr {$cc_y - 3.5}] [expr {$cc_y - 1.4}] m4
-    detector_top_pin az_local [expr {$th_x + 1.4}] [expr {$cc_y - 4.5}] [expr {$th_y + 1.0}] m4
+    detector_top_pin step [expr {$th_x + 1.4}] [expr {$cc_y - 4.5}] [expr {$th_y + 1.0}] m4
     set bottom_edge [expr {min($bottom_edge, $cc_y - 5.2)}]
 
     # lines, and the buses they meet
@@ -505,7 +512,7 @@ proc limqa_detector_draw {outdir} {
 
     # ports: the tank nets on m4 at the top edge over their MIMs, the rest on their buses
     set index 1
-    foreach net {tank_p tank_n det_en az det ibias vdd vss} {
+    foreach net {tank_p tank_n det_en az cmp det ibias vdd vss} {
         if {$net in {tank_p tank_n}} {
             set box [expr {$net eq "tank_p" ? $cin_p : $cin_n}]
             set x [expr {[lindex $box 0] + 5.2}]
