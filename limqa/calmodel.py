@@ -66,8 +66,10 @@ RING_ERROR_CYCLES = ZERO_CYCLES + (RING_STEP + 1) * CAP_TRIAL_CYCLES
 COARSE_LEVEL = 20e-3
 FINE_LEVEL = 12e-3
 RECT_GAIN = 2e-3 / 12e-3 ** 2
-# Provisional: the comparator's compare-mode residual at rect, applied at both signs.
-COMPARE_RESIDUAL = 0.1e-3
+# The residual the comparator must hold in compare mode, at rect and applied at both signs:
+# a fifth of what a 1.5% envelope step at the fine level moves rect (2 x 1.5% of rect).
+FINE_RESOLUTION = 0.015
+COMPARE_RESIDUAL = 2 * FINE_RESOLUTION * RECT_GAIN * FINE_LEVEL ** 2 / 5
 # rect is handed to the testbench in nV, and the reference search compares the same integers
 RECT_UNIT = 1e-9
 EXTRA_ERROR_LIMIT = 0.1
