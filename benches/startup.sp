@@ -10,7 +10,7 @@ xref iref vdd 0 limqa_reference
 xbias iref 0 0 0 ib_det vdd 0 limqa_bias
 
 * det_en and az low, as after a calibration
-xdet vdd vdd 0 0 det ib_det vdd 0 limqa_detector
+xdet vdd vdd 0 0 0 det ib_det vdd 0 limqa_detector
 cdet det 0 5f
 
 .control

@@ -396,6 +396,39 @@ Preamplifier outputs carry about 5 fF of wiring
    list. A tighter pair cell, with the drains and the next stage's gates in
    line and the loads between the halves, is the next step.
 
+Compare mode trips at equal envelopes only after injection is cancelled
+   Compare mode drives xcth from a NOR of az_b and cmp, so with cmp high the
+   falling az edge leaves sense alone. On the schematic at tt the switches'
+   own injection then put +416 µV on sense, and det rose at once for equal
+   envelopes. An NMOS dummy of half the switch and a PMOS dummy with its own
+   mirrored well (at vrep during the hold) brought it to +126, +7 and
+   +163 µV at tt, ss and ff, and a 1.2 µm PMOS dummy to about ±55 µV. A
+   full-size PMOS dummy with the NMOS opening last after a delay gave +15,
+   −145 and +4 µV, but ss always lagged tt by 90 to 150 µV, so the half-size
+   pair stayed. The first stage got its own load diode on vcomp, because the
+   second stage's swing kicked the shared pcomp through its gate-drain
+   capacitance and moved the first stage by several hundred µV, and the
+   switch became an LVT device so that its 43 kΩ at ss and −40 °C does not
+   slow the first auto-zero (hold_high failed at ss without it).
+
+Compare residual ten times what the fine trials need
+   The fine trials must tell a 1.5% envelope step at 12 mV, which moves rect
+   by 44 to 99 µV on the extraction (limqa's detector bench at tt, ss and ff
+   on commit b3b1eca, ``signoff sim``), so a fifth is about 10 to 20 µV. On
+   the extraction the injection is −955, +204 and −1424 µV at tt, ss and ff,
+   because Magic gives the PMOS dummy's source the whole p-diffusion of the
+   sense net (about 2.3 times the drawn junction) and the wiring from sense
+   to the switch controls adds 0.2 to 0.6 fF each. The sampled noise of sense
+   against rect from .noise is 176 to 243 µV rms, of which kT/C is only
+   46 µV. The rest comes from the bias networks (the beta multiplier's diode
+   22% of the variance, the first stage's load mirror 18%, the gate bias
+   diode 10%). The same runs decide the WIDE pair (7.5 and 5 mV, 276 to
+   581 µV at rect) right both ways at tt and ss but not at ff, and the 1.5%
+   step only one way at every corner, so compare_wrong is 2, 2 and 3. The
+   rows are on the pending list. Cancelling by matching rather than trimming
+   (a differential first stage with a matched reference switch) and quieter
+   bias networks are the next steps.
+
 Calibration logic
 -----------------
 
@@ -407,6 +440,20 @@ Icarus crashed on a function returning from inside a case statement
 
 Whole circuit
 -------------
+
+Searched bank code two codes low at ff
+   With the search in the system bench (``signoff sim`` at tt, ss and ff on
+   commit b3b1eca, fine trials at 0.35 mV from the source), tt and ss ended on
+   the best code (6 and 1, centre errors 0.394% and 0.161%), but ff ended on
+   code 12 instead of 14, 1.25% off 915 MHz. The coarse trials were right.
+   The first fine trial met a tie (10.11 and 10.10 mV on codes 13 and 14),
+   and the second took code 12 at 8.25 mV over code 13 at 10.08 mV, because
+   at ff the comparator's compare residual is about +1.4 mV at rect while a
+   22% envelope step at 10 mV moves rect by only about 0.6 mV. The fine trials
+   now take 0.7 mV from the source, 20 to 26 mV on the tank at the best code,
+   which is still inside the preamplifier's linear range and moves rect four
+   times as far for the same envelope ratio. The logic bench's model takes
+   the same level (residual bound 48 µV, a fifth of a 1.5% step there).
 
 Calibration one code high in a mismatch sample
    The first mismatch run at tt (sample 1) calibrated one code above the
@@ -693,6 +740,25 @@ Decision-time slips show only near the onset
 A stable code's ring limit read as an error
    The case builder required a positive ring limit on every code, and the
    model gives zero for a decaying code. Zero is now accepted.
+
+Capacitor search missed on the schematic grid at ff
+   The logic bench fitted its model on the schematic, where the bank's fixed
+   MIMs (trimmed on the extraction) leave ff's best code at 15, still 5.5%
+   off 915 MHz. There the top codes differ by 0.02 to 0.03 mV at rect at tail
+   code 2, and a search with the residual at +0.1 mV ended on code 12 (99
+   misses). The bench now fits the model on the lighter extractions of all
+   six blocks, and refuses one that is missing or older than its schematic
+   or layout script. The first coarse pair is 5 and 10 rather than 6 and 9,
+   because 6 and 9 kept the right window only up to a residual of 0.05 mV on
+   the old grid and 5 and 10 to 0.1 mV.
+
+Compare residual in the logic bench
+   On the drawn grid a residual of 0.1 mV at rect still left 22 searches at
+   tt and 85 °C on code 7 instead of 6, 0.26 points further from 915 MHz. The
+   bench applies the residual the comparator must hold, a fifth of the rect
+   step of a 1.5% envelope step at 12 mV (12 µV), at both signs. The drawn
+   detector misses that bound (see Detector), so the system bench's searched
+   codes are what shows the search on the real comparator.
 
 Stock flow
 ----------

@@ -527,3 +527,97 @@ The review's cases on centre-frequency tracking belong to that later work.
        margin is 0.15%. A finer bank step is planned after the tracking.
      - README table, fc_error
      - yes
+
+Review of the centre-frequency tracking
+---------------------------------------
+
+The tracking plan was read against the drawn core before limqa_cal's capacitor
+search, the detector's compare mode and the bank-step bench were built, and
+each case below names the bench or run that covers it. Figures are from
+``signoff sim`` runs of the extracted core on the commits named, and the CI
+figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 36
+     - A capacitor-trial burst of 2 mV at the source puts 65 to 90 mV on the
+       tank at tail code 2, beyond the preamplifier's linear range, so the
+       best code and its neighbours differ by about 2% and the search can end
+       0.9 to 1.4% off.
+     - high
+     - The fine trials take a continuous 0.7 mV from the source (20 to 26 mV
+       on the tank at the best code) and the coarse trials 1 mV in WIDE
+       (18 to 20 mV), both inside the preamplifier's 26 to 39 mV. The first
+       fine level, 0.35 mV (about 12 mV), was doubled because the comparator's
+       residual swamped the fine steps at ff (LIMQA design notes, section
+       Whole circuit).
+     - the system bench's track_tank_mv and track_coarse_tank_mv at every
+       corner
+     - yes
+   * - 37
+     - At ss the first coarse pair differs by 0.12 mV at rect at the enhanced
+       level, near the sampled noise and under the az injection bound, and a
+       wrong first call ends 6% off.
+     - high
+     - Coarse trials in WIDE at about 20 mV with windows that share two codes
+       (16, 9, 6, 4), first pair 5 and 10. Compare mode drives the threshold
+       capacitor from a NOR of az_b and cmp, with dummies on the az switches.
+       The coarse trials were right at every corner (commit b3b1eca), with
+       6.6 and 12.4 mV on the first pair at ff. The compare residual on the
+       extraction is still -955, +204 and -1424 µV at rect at tt, ss and ff,
+       with 176 to 243 µV rms of sampled noise, far above a fifth of the fine
+       step (10 to 20 µV), and is on the pending list.
+     - the detector bench's compare rows (on the pending list), the logic
+       bench's search cases at the required residual, the system bench's
+       searched codes
+     - yes
+   * - 38
+     - One cycle on each code is too short for the bank step's ring, the
+       switch nodes' settling and det's lag.
+     - high
+     - Three cycles on each code and eight-cycle trials. The bank-step bench
+       then showed the old bank's switch nodes creeping for microseconds after
+       a bit turned off (centre 1000 to 2200 ppm off at the read), so the off
+       level now comes from an LVT follower and the bias resistors scale with
+       the bit. The worst envelope settle is 101 ns at ss and 67 ns at ff, and
+       the centre is at most 39 ppm off at the read.
+     - the bank-step bench's rows at ss and ff
+     - yes
+   * - 39
+     - Q at tail code 2 spans 27 to 80 over the plan's windows, and an onset of
+       1 or 2 leaves the tank ringing through the search.
+     - medium
+     - A threshold-mode ring check at tail code 2 ends the calibration with
+       error set and restores cap_in.
+     - the logic bench's onset_1 and onset_2 cases with track high
+     - yes
+   * - 40
+     - Five trials with overlap cannot finish, and the search adds time to the
+       timed runs.
+     - medium
+     - Six trials (three coarse, the ring check, two fine), 4.8 µs, and a
+       calibration of 12.2 µs with track high. Only the system bench runs the
+       search. Its tone phases are 250 ns shorter, but the timed ss pair took
+       14.5 and 23.7 minutes, over the 25 minutes planned, and the CI time is
+       on the pending list.
+     - the timed narrow and system runs at ss, the CI time in the README
+     - yes
+   * - 41
+     - At ss, 915 MHz falls midway between codes 0 and 1, so fc_error holds by
+       a few hundredths of a percent.
+     - medium
+     - The system bench prints the best code's centre error beside the
+       searched one (best_fc_error_pct). On the drawn core with the redrawn
+       bank the ss centre sits 0.161% off at code 1 and 0.803% at code 0, so
+       the margin is now 0.34%. A finer bank step remains the next piece of
+       work.
+     - the system bench's best_fc_error_pct, the narrow bench's fc_error
+     - yes

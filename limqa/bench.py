@@ -139,10 +139,12 @@ CAL_CYCLES_TRACK = 122
 # A 0.8 mV burst from the source leaves about 40 mV differential on a near-onset tank at tt,
 # which the slices carry linearly, against the 12 mV detector threshold.
 BURST_V = 0.8e-3
-# Capacitor trials: about 20 mV on the tank at the best code in WIDE, and about 12 mV at
-# tail code 2, inside the detector preamplifier's linear range.
+# Capacitor trials: about 20 mV on the tank at the best code in WIDE, and 20 to 26 mV at
+# tail code 2, still inside the detector preamplifier's linear range. The fine level is twice
+# the 12 mV first used, because rect grows with its square and the comparator's compare
+# residual (about 1 mV at rect) swamped the fine steps at 12 mV.
 COARSE_V = 1.0e-3
-FINE_V = 0.35e-3
+FINE_V = 0.7e-3
 COSIM_PATH = "build/rtl/limqa_cal_cosim"
 COSIM_BINARY = ROOT / COSIM_PATH
 COSIM = f'.model limqa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/{COSIM_PATH}"]\n'

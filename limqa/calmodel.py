@@ -64,7 +64,7 @@ RING_ERROR_CYCLES = ZERO_CYCLES + (RING_STEP + 1) * CAP_TRIAL_CYCLES
 
 # tank envelope at the tt best code under the bench source, and the rectifier's square law
 COARSE_LEVEL = 20e-3
-FINE_LEVEL = 12e-3
+FINE_LEVEL = 24e-3
 RECT_GAIN = 2e-3 / 12e-3 ** 2
 # The residual the comparator must hold in compare mode, at rect and applied at both signs:
 # a fifth of what a 1.5% envelope step at the fine level moves rect (2 x 1.5% of rect).

@@ -400,9 +400,9 @@ def test_levels_at_the_reference_point():
     point = Point()
     sources = calmodel.Sources.at(point)
     tables = CapTables.from_point(point, sources)
-    # 20 mV and 12 mV on the tank at the best code, through the square law
-    assert tables.wide[7] == pytest.approx(calmodel.RECT_GAIN * 20e-3 ** 2 / 1e-9, rel=1e-6)
-    assert tables.fine[7] == pytest.approx(2e-3 / 1e-9, rel=1e-3)
+    # the coarse and fine levels on the tank at the best code, through the square law
+    assert tables.wide[7] == pytest.approx(calmodel.RECT_GAIN * calmodel.COARSE_LEVEL ** 2 / 1e-9, rel=1e-6)
+    assert tables.fine[7] == pytest.approx(calmodel.RECT_GAIN * calmodel.FINE_LEVEL ** 2 / 1e-9, rel=1e-3)
     assert max(range(16), key=lambda code: tables.fine[code]) == 7
 
 

@@ -91,7 +91,7 @@ CAPACITOR_TRIALS = [
      "nearer the larger envelope, two codes shared, so the window goes from 16 codes to 9, 6 and 4"),
     ("1 ring check", "2", "negm burst", "threshold mode; a tank still ringing at the decision ends the "
      "calibration with error set"),
-    ("2 fine", "2", "about 12 mV", "compare the middle pair of the last four codes, then the pair that won"),
+    ("2 fine", "2", "20 to 26 mV", "compare the middle pair of the last four codes, then the pair that won"),
 ]
 TRACK_FIGURES = [("searched code", "cap_code", "{:.0f}"), ("best code from NARROW AC", "best_cap_code", "{:.0f}"),
                  ("centre error at the searched code", "track_fc_error_pct", "{:.3f} %"),

@@ -6,7 +6,7 @@ limqa_detector bias start-up on a supply ramp, loop and kick currents after the 
 vsupply vdd 0 pwl(0 0 0.5u {vdd})
 xref iref vdd 0 limqa_reference
 xbias iref 0 0 0 ib_det vdd 0 limqa_bias
-xdet vdd vdd 0 0 det ib_det vdd 0 limqa_detector
+xdet vdd vdd 0 0 0 det ib_det vdd 0 limqa_detector
 
 .control
 save v(xdet.nbias) @m.xdet.xmnb.msky130_fd_pr__nfet_01v8[id] @m.xdet.xmst.msky130_fd_pr__nfet_01v8[id]

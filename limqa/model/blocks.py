@@ -91,7 +91,7 @@ xbias_dt iref_dt idle_dt1 idle_dt2 idle_dt3 ib_dt vdd 0 limqa_bias
 ldt_p vdd dt_p 1
 ldt_n vdd dt_n 1
 idt dt_n dt_p dc 0 ac 1
-xdt dt_p dt_n 0 0 dt_det ib_dt vdd 0 limqa_detector
+xdt dt_p dt_n 0 0 0 dt_det ib_dt vdd 0 limqa_detector
 cdt_det dt_det 0 5f
 
 * mixer input and the core's wiring on the outputs

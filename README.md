@@ -186,7 +186,7 @@ for three cycles while the comparator auto-zeroes on the rectified envelope,
 then steps to code b, and three cycles later the comparator (in compare mode,
 with no threshold step) says whether the envelope at b exceeds the one held at
 a. The coarse trials take about 20 mV on the tank at the best code and the fine
-trials about 12 mV, inside the detector preamplifier's linear range. cap holds
+trials 20 to 26 mV, inside the detector preamplifier's linear range. cap holds
 the last searched code (cap_in after reset) until a new search ends, so the bank
 only steps inside a calibration, and any error restores cap_in.
 
