@@ -454,6 +454,14 @@ Searched bank code two codes low at ff
    which is still inside the preamplifier's linear range and moves rect four
    times as far for the same envelope ratio. The logic bench's model takes
    the same level (residual bound 48 µV, a fifth of a 1.5% step there).
+   With it (commit e3ec7d3) tt and ss still end on the best code and ff on
+   code 13, 0.558% off against 0.106% at code 14. At tail code 2 codes 13
+   and 14 now give 20.21 and 20.19 mV, a tie that no comparator could split,
+   because the largest envelope under the source sits about half a code
+   below the held code's centre at ff (the tail code's capacitance and the
+   slope of the match both move it). The tracking rows stay on the pending
+   list at ff. Running the fine trials nearer the held code, or correcting
+   the searched code by the model's offset, is the next step.
 
 Calibration one code high in a mismatch sample
    The first mismatch run at tt (sample 1) calibrated one code above the
