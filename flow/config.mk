@@ -20,8 +20,10 @@ export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5.52 5.44 64.4 64.6
+# With the capacitor search the cells take about 2900 um^2, which left the 70 um die at 84%
+# and detailed placement failing during CTS; this core is about 36% full.
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 5.52 5.44 94.3 95.2
 export PLACE_DENSITY = 0.5
 
 # timing repair

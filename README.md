@@ -114,18 +114,22 @@ is re-trimmed on its extraction; its worst mismatch sample at tt is 15.7 mV
 against 13.8 mV on the schematic.
 
 The logic bench runs limqa_cal in Icarus against the model fitted on the
-schematic blocks at every corner, supply and temperature (340 cases, with
-resets, starts and mode changes on every phase of a trial), and the flow rows
-come from limqa_cal through the stock OpenROAD flow on sky130hd with the slow
-and fast Liberty. Six planted faults are each caught by their check: a detector
-auto-zero well on the wrong node and a slipped bias width (each in both the
-schematic and the layout, caught by detector_hold_high and model_narrow_gain),
-a back-off of one in limqa_cal, a wrong gate net in the negm layout, bank
-switch contacts over part of the strip, and a bias mirror finger left out of
-the layout (caught by LVS). The figures not met are listed with their
-reasons in `signoff/pending`, which CI prints: the stretch compression point,
-the detector's preamplifier output wiring (about 5 fF a node against the
-plan's 3 fF) and the CI time.
+lighter extractions of all six blocks at every corner, supply and
+temperature (1710 cases: the negm search on every grid point and its
+mismatch draws, the capacitor search at both signs of the comparator's
+required residual, a sweep of the tank's centre across the bank, and resets,
+starts and mode changes on every phase of both kinds of trial), and the flow
+rows come from limqa_cal through the stock OpenROAD flow on sky130hd with the
+slow and fast Liberty. Seven planted faults are each caught by their check: a
+detector auto-zero well on the wrong node and a slipped bias width (each in
+both the schematic and the layout, caught by detector_hold_high and
+model_narrow_gain), a back-off of one and coarse capacitor windows without
+their overlap in limqa_cal (caught by logic_bench), a wrong gate net in the
+negm layout, bank switch contacts over part of the strip, and a bias mirror
+finger left out of the layout (caught by LVS). The figures not met are listed
+with their reasons in `signoff/pending`, which CI prints: the tracking rows at
+ff, the detector's compare rows and residual, the stretch compression point,
+the detector's preamplifier output wiring, one own test case, and the CI time.
 
 ## Blocks
 
