@@ -37,63 +37,78 @@ temperature. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
-each configuration in `signoff/`) in a fresh clone of commit 6424e04 with an
+each configuration in `signoff/`) in a fresh clone of commit 9e4a486 with an
 empty HOME on 2026-12-24, at the corners tt (1.8 V, 27 °C), ss (1.62 V,
 −40 °C, res and cap high) and ff (1.98 V, 85 °C, res and cap low), with the
-calibration logic in the loop. All seven configurations ended SIGNOFF PASS,
-and signoff noted no block as simulated from its schematic. The view column
-says what was simulated. "extracted" means every block from its extraction,
+calibration logic in the loop and the bank code searched in the system bench.
+Six configurations ended SIGNOFF PASS. limqa ended SIGNOFF FAIL on the stock
+flow alone: limqa_cal with the capacitor search filled the 70 µm die to 84%
+and detailed placement failed during CTS. Commit 3bc4e2b gives it a 100 µm
+die, and the flow rows below come from `signoff sim signoff/limqa.toml flow`
+on that commit; the whole CI was not run again on it. Every other row that
+failed is on the pending list. The view column says what was simulated.
+"extracted" means every block from its extraction,
 as the lighter copy that `make pex` writes (the bank with its resistance
 network, the gain stage and buffer with one effective series resistor on
 each RF net), joined by `limqa_core`'s route and wire loads. A block name
 means that block's full extraction alone, and "model" means the Python model
 fitted from block simulations at the corner. The mismatch samples use the
 PDK's mismatch models with fixed seeds 1 to 8. The datasheet
-(`doc/datasheet.md`) was built from the same run.
+(`doc/datasheet.md`) is still the one built from the CI run of 6424e04, before
+the tracking mode; its generator now covers the tracking figures.
 
 | figure | view | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 26.5 | 28.0 | 29.2 | met |
-| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 26.8 | 29.4 | 30.3 | met |
-| NARROW loaded Q after calibration | extracted | 40 to 150 | 62.8 | 84.1 | 96.2 | met |
-| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 59.4 to 64.3 | | | met |
+| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 26.3 | 27.9 | 28.8 | met |
+| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 26.5 | 29.1 | 30.3 | met |
+| NARROW loaded Q after calibration | extracted | 40 to 150 | 61.3 | 81.3 | 96.2 | met |
+| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 58.2 to 63.7 | | | met |
 | code margin, AC-pole onset minus calibrated code | extracted | ≥ 2 | 2 | 2 | 2 | met |
-| kick decay to 1% (µs) | extracted | ≤ 1 | 0.100 | 0.135 | 0.152 | met |
-| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.383 | 0.176 | 0.104 | met |
-| bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.57 | 0.79 | 10.7 | met |
+| kick decay to 1% (µs) | extracted | ≤ 1 | 0.097 | 0.130 | 0.152 | met |
+| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.397 | 0.159 | 0.104 | met |
+| bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.60 | 0.80 | 10.7 | met |
 | bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.12 | 11.1 | 0.72 | met |
-| WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 38.9 | 38.0 | 39.9 | met |
+| WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 39.3 | 38.4 | 39.9 | met |
 | WIDE noise figure, 100 Ω source at 290 K (dB) | extracted | ≤ 7 | 4.87 | 3.89 | 5.60 | met |
 | NARROW noise figure at the held code (dB) | extracted | | 4.97 | 3.98 | 5.72 | printed |
 | supply current, NARROW at the held code (mA) | extracted | ≤ 3.2 | 1.50 | | | met |
 | supply current, WIDE (mA) | extracted | ≤ 3.2 | 1.43 | | | met |
-| largest device voltage during calibration (V) | extracted | ≤ 1.98 at ff | | | 1.921 | met |
-| detector threshold on the tank (mV) | limqa_detector | 6 to 18 | 11.5 | 12.9 | 11.0 | met |
-| detector threshold, 8 mismatch samples at tt (mV) | limqa_detector | 6 to 18 | 10.1 to 15.7 | | | met |
+| largest device voltage during calibration (V) | extracted | ≤ 1.98 at ff | | | 1.923 | met |
+| searched bank code / best code from NARROW AC at the held code (system bench) | extracted | | 6 / 6 | 1 / 1 | 13 / 14 | printed |
+| centre error at the searched bank code (%) | extracted | ≤ 0.5 (own row) | 0.394 | 0.161 | 0.558 | not met at ff, listed in `signoff/pending` |
+| searched code's centre error above the best code's (points) | extracted | ≤ 0.1 (own row) | 0 | 0 | 0.452 | not met at ff, listed in `signoff/pending` |
+| tank amplitude at the searched code in the fine trials (mV) | extracted | | 22.8 | 25.5 | 20.2 | printed |
+| envelope settle after a bank step under a running source (ns) | extracted | ≤ 300 (own row) | | 101 | 67 | met |
+| tank centre still owed by the switch nodes at the read (ppm) | extracted | ≤ 190 (own row) | | 39 | 2.6 | met |
+| wrong compare-mode decisions of six (detector bench) | extracted | 0 (own row) | 2 | 2 | 3 | not met, listed in `signoff/pending` |
+| wrong compare-mode decisions, 8 mismatch samples at tt | extracted | 0 (own row) | 0 to 2 | | | not met, listed in `signoff/pending` |
+| detector threshold on the tank (mV) | extracted | 6 to 18 | 13.3 | 14.0 | 13.9 | met |
+| detector threshold, 8 mismatch samples at tt (mV) | extracted | 6 to 18 | 12.6 to 15.3 | | | met |
 | det at the decision time, 18 mV ring after a 36 mV burst | limqa_detector | high | high | high | high | met, and in every sample |
 | det at the decision time, 6 mV ring after a 36 mV burst | limqa_detector | low | low | low | low | met, and in every sample |
-| detector current, det_en high (µA) | limqa_detector | ≤ 300 | 203 | 150 | 264 | met |
+| detector current, det_en high (µA) | limqa_detector | ≤ 300 | 213 | 156 | 274 | met |
 | detector loop at 90% after a 0.5 µs ramp (µs after its end) | limqa_bias, limqa_detector | ≤ 1 | 0 | 0 | 0 | met |
 | gain stage gm/ID, each side at the pins (1/V) | limqa_gain with resistance | 14 to 22 | 17.3 | 19.9 | 15.4 | met |
 | negative-gm step, each of codes 0 to 16 (µS) | limqa_negm | 43 to 80 | 57.0 to 57.1 | 64.9 to 65.1 | 53.5 | met |
 | bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank with resistance | 1.0 to 2.0 | 1.53 to 1.62 | 1.81 to 1.89 | 1.28 to 1.39 | met |
-| bank loss, each of codes 0 to 15 (µS) | limqa_capbank with resistance | ≤ 52 | 14.5 to 32.0 | 16.9 to 41.9 | 12.5 to 25.8 | met |
+| bank loss, each of codes 0 to 15 (µS) | limqa_capbank with resistance | ≤ 52 | 18.1 to 32.2 | 20.6 to 41.9 | 16.4 to 25.9 | met |
 | buffer gain at 915 MHz into 0.25 pF a side (dB) | limqa_buffer with resistance | ≥ −3 | −2.23 | −2.23 | −2.27 | met |
-| detector threshold, the drawn detector alone (mV) | limqa_detector | 6 to 18 | 11.7 | 13.1 | 11.3 | met |
+| detector threshold, the drawn detector alone (mV) | limqa_detector | 6 to 18 | 13.6 | 14.3 | 14.1 | met |
 | bias error, each output into its block's diode (%) | limqa_bias | ≤ 5 | 0.49 to 0.56 | 2.13 to 2.20 | 0.46 to 0.53 | met |
-| negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.3 | 63.8 | 53.4 | printed |
+| negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.3 | 63.7 | 53.4 | printed |
 | held code / onset code / capacitor code | extracted | | 3 / 5 / 6 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
-| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.142 | 0.152 | 0.278 | met |
-| model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 26.6 | 29.3 | 30.0 | met |
-| model net tank conductance against the transistors' pole fit (µS, size of the difference) | model vs extracted | ≤ 3 (own row) | 1.39 | 1.09 | 1.82 | met |
-| tank conductance the model's block terms leave unexplained (µS, size) | model | ≤ 3 (own row) | 1.39 | 1.12 | 1.86 | met |
+| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.140 | 0.147 | 0.277 | met |
+| model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 26.4 | 29.0 | 30.0 | met |
+| model net tank conductance against the transistors' pole fit (µS, size of the difference) | model vs extracted | ≤ 3 (own row) | 1.42 | 1.11 | 1.81 | met |
+| tank conductance the model's block terms leave unexplained (µS, size) | model | ≤ 3 (own row) | 1.38 | 1.10 | 1.85 | met |
 | model calibration code against the transistor sweep's onset less two (codes) | model vs extracted | 0 (stretch) | 0 | 0 | 0 | met |
-| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −48.6 | −54.2 | −54.1 | not met, listed in `signoff/pending` |
+| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −48.3 | −53.8 | −54.1 | not met, listed in `signoff/pending` |
 | failed checks of the calibration bench around the model | RTL | 0 | 0 | | | met |
 | outputs unknown after reset in Icarus | RTL | 0 | 0 | | | met |
+| worst extra centre error of the capacitor search on the model grid (points) | RTL | | 0.037 | | | printed |
 | detailed-route and DRC violations of limqa_cal in the stock flow | stock flow | 0 | 0 | | | met |
-| setup / hold slack at the slow corner, 5% derate (ns) | stock flow | ≥ 0 | 8.774 / 0.556 | | | met |
-| setup / hold slack at the fast corner, 5% derate (ns) | stock flow | ≥ 0 | 9.568 / 0.164 | | | met |
+| setup / hold slack at the slow corner, 5% derate (ns) | stock flow | ≥ 0 | 8.671 / 0.629 | | | met |
+| setup / hold slack at the fast corner, 5% derate (ns) | stock flow | ≥ 0 | 9.526 / 0.158 | | | met |
 
 Every block passes DRC (KLayout and Magic) and LVS in its own configuration:
 limqa_gain is 2394 µm², limqa_negm 6331, limqa_capbank 13442, limqa_buffer 644,
@@ -248,19 +263,15 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run of 6424e04, with every block drawn and the seven
-configurations run at once, took 34.8 minutes of wall time and ended SIGNOFF
-PASS on all seven. Its simulation runs, each on one thread, add up to 242
-minutes (narrow 157, system 49, the rest 36), taken from the times of each run
-folder's files, not counting the faults' copies. That is over the plan's 30
-minutes and about 200 minutes, and the miss is on the pending list. The 14 long
-runs go in two waves: the three nominal narrow runs, the three system runs and
-two mismatch samples took 15 to 16.5 minutes each with eight runs sharing the
-machine, then the other six samples 13 to 14.5. Before that CI run, a narrow
-and a system run at ss on the drawn core were timed together on an otherwise
-idle machine: 10.9 and 10.9 minutes, 21.8 together against the plan's 25. The
-system run there stopped after its NARROW gain window at ss, and the committed
-bench adds its 0.35 µs WIDE phase at every corner, about 4% more.
+(8 cores) the CI run of 9e4a486, with the bank code searched in the system
+bench, took 53 minutes of wall time, of which limqa's spec check took 44.5.
+That is well over the plan's 30 minutes, and the miss is on the pending list.
+A time point of the core's transients now costs about 3.3 ms against about
+2.3 ms before the bank's follower and the detector's dummies, and each system
+run carries the 4.8 µs capacitor search, so the three system runs took 26 to
+27 minutes each under load. Before that CI run, a narrow and a system run at
+ss were timed together, alongside a system run at ff and the logic bench:
+14.5 and 23.7 minutes, 38 together against the plan's 25.
 
 ## Layout of the repository
 
