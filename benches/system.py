@@ -28,6 +28,9 @@ END = WIDE_WINDOW[1] + 10
 # -70 dBm available from the 100 ohm source (open-circuit peak) keeps the tank linear at Q of 150
 TONE_V = math.sqrt(8 * 100 * 1e-10)
 
+# capacitor trials by the envelope node that drives their source, and how many of each
+CAPACITOR_TRIALS = (("coarse_env", 3), ("fine_env", 2))
+
 TANK_BLOCKS = ("xcore.xnegm.", "xcore.xbank.", "xcore.xgain.", "xcore.xbuffer.")
 
 
@@ -71,7 +74,8 @@ def body(setup, pairs):
                     "coarse_env", "fine_env", "burst_env", "det", "az", "cmp"} |
                    {f"xcore.xbank.{node}{bit}" for node in ("gate", "node_a") for bit in range(4)})
     measures = ["let vtank = v(tank_p)-v(tank_n)"]
-    measures += trial_amplitudes("coarse_env", 3) + trial_amplitudes("fine_env", 2)
+    for env, count in CAPACITOR_TRIALS:
+        measures += trial_amplitudes(env, count)
     for bit in range(4):
         measures.append(f"let switch{bit} = v(xcore.xbank.gate{bit})-v(xcore.xbank.node_a{bit})")
         measures.append(f"meas tran switch_vgs_bit{bit} find switch{bit} at={RAMP + 1000}n")
@@ -168,7 +172,7 @@ def main():
 def read_trials(figures, vdd):
     """Bank codes and tank amplitudes in mV of both halves of each capacitor trial."""
     trials = {}
-    for name in [f"coarse_env{k}" for k in (1, 2, 3)] + [f"fine_env{k}" for k in (1, 2)]:
+    for name in [f"{env}{trial}" for env, count in CAPACITOR_TRIALS for trial in range(1, count + 1)]:
         row = []
         for half in ("a", "b"):
             amplitude = figures.get(f"{name}{half}_pp")

@@ -4,7 +4,7 @@ import functools
 
 import numpy as np
 
-from limqa import measure, netlist
+from limqa import calmodel, measure, netlist
 from limqa.spice import ROOT, SimError
 
 F_RF = 915e6
@@ -132,10 +132,10 @@ def choose_cap(setup, name):
 
 CLOCK_NS = 100
 RESET_NS = 300
-CAL_CYCLES = 72
+CAL_CYCLES = calmodel.CALIBRATION_CYCLES
 CAL_END_NS = RESET_NS + (CAL_CYCLES + 3) * CLOCK_NS
 # with the capacitor search ahead of the negm search
-CAL_CYCLES_TRACK = 122
+CAL_CYCLES_TRACK = calmodel.TRACK_CALIBRATION_CYCLES
 # A 0.8 mV burst from the source leaves about 40 mV differential on a near-onset tank at tt,
 # which the slices carry linearly, against the 12 mV detector threshold.
 BURST_V = 0.8e-3
