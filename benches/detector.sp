@@ -7,13 +7,16 @@ iref vdd ibias 10u
 
 * The tank nets are driven through 50 ohm a side, far below the detector's own load, so env is
 * the differential amplitude on the tank.
-* Trial A: det_en and az rise at 0.2 us, az falls at 0.4 us with a 60 ns burst of 36 mV,
-* then the ring holds 18 mV. Trial B: az again at 1.6 us, the same burst at 1.8 us, then
-* 6 mV. After a third auto-zero the envelope ramps at 19 mV/us from 3.3 us.
+* The first run measures the threshold from rest, as a calibration starts: det_en and az rise
+* together at 0.2 us, az falls at 0.4 us, and the envelope ramps at 19 mV/us from 0.5 us.
+* The second run starts from rest again. Trial A: det_en and az rise at 0.2 us, az falls at
+* 0.4 us with a 60 ns burst of 36 mV, then the ring holds 18 mV. Trial B: az again at 1.6 us,
+* the same burst at 1.8 us, then 6 mV. After a third auto-zero the envelope ramps at 19 mV/us
+* from 3.3 us.
 * Compare trials from 4.5 us, 0.8 us each: envelope a while az is high, b from the falling
 * az edge, det read 0.3 us later. The last trial holds 12 mV across the edge, then ramps
 * down by 5%, up to +5% and down again.
-venv env 0 pwl(0 0 0.4u 0 0.401u 36m 0.46u 36m 0.465u 18m 1.6u 18m 1.62u 0
+venv env_main 0 pwl(0 0 0.4u 0 0.401u 36m 0.46u 36m 0.465u 18m 1.6u 18m 1.62u 0
 + 1.8u 0 1.801u 36m 1.86u 36m 1.865u 6m 3.0u 6m 3.02u 0
 + 3.3u 0 3.301u 2m 4.5u 24.8m
 + 4.501u 2.6m 4.8u 2.6m 4.801u 1.7m
@@ -23,6 +26,11 @@ venv env 0 pwl(0 0 0.4u 0 0.401u 36m 0.46u 36m 0.465u 18m 1.6u 18m 1.62u 0
 + 7.7u 7.5m 7.701u 12m 8.0u 12m 8.001u 12.18m
 + 8.5u 12.18m 8.501u 12m 8.8u 12m 8.801u 11.82m
 + 9.3u 11.82m 9.301u 12m 9.63u 12m 9.78u 11.4m 10.08u 12.6m 10.38u 11.4m)
+
+* the first run's envelope and auto-zero
+.param first=1
+venv_first env_first 0 pwl(0 0 0.5u 0 0.501u 2m 2.1u 32.4m)
+benv env 0 v = first*v(env_first) + (1 - first)*v(env_main)
 btank_p drive_p 0 v = {vdd} + 0.5*v(env)*sin(2*pi*915e6*time)
 btank_n drive_n 0 v = {vdd} - 0.5*v(env)*sin(2*pi*915e6*time)
 * zero in the transient, and the differential drive of the AC and noise runs
@@ -35,13 +43,15 @@ rtank_n feed_n tank_n 50
 * while the transient starts from the waveforms' values at zero.
 ven en_src 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
 ren en_src det_en 1k
-vaz az_src 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd} 0.4u {vdd} 0.401u 0
+vaz az_main 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd} 0.4u {vdd} 0.401u 0
 + 1.6u 0 1.601u {vdd} 1.8u {vdd} 1.801u 0
 + 3.0u 0 3.001u {vdd} 3.2u {vdd} 3.201u 0
 + 4.5u 0 4.501u {vdd} 4.8u {vdd} 4.801u 0 5.3u 0 5.301u {vdd} 5.6u {vdd} 5.601u 0
 + 6.1u 0 6.101u {vdd} 6.4u {vdd} 6.401u 0 6.9u 0 6.901u {vdd} 7.2u {vdd} 7.201u 0
 + 7.7u 0 7.701u {vdd} 8.0u {vdd} 8.001u 0 8.5u 0 8.501u {vdd} 8.8u {vdd} 8.801u 0
 + 9.3u 0 9.301u {vdd} 9.6u {vdd} 9.601u 0)
+vaz_first az_first 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd} 0.4u {vdd} 0.401u 0)
+baz az_src 0 v = first*v(az_first) + (1 - first)*v(az_main)
 raz az_src az 1k
 * compare mode from the rising az edge of the first compare trial
 vcmp cmp_src 0 dc {vdd} pwl(0 0 4.5u 0 4.501u {vdd})
@@ -53,6 +63,24 @@ xdet tank_p tank_n det_en az cmp det ibias vdd_det 0 limqa_detector
 .control
 set num_threads=1
 save v(vdd) v(det) v(tank_p) v(tank_n) i(vidd) v(xdet.out2_p) v(xdet.out2_n) v(xdet.rect) v(xdet.sense) v(xdet.amp1)
+
+* threshold from rest, the tank amplitude over the last cycle before det rises
+tran 10p 2.1u 0 27p
+meas tran supply find v(vdd) at=0.1u
+let half = supply/2
+let tdet = 0
+meas tran tdet when v(det)=$&half rise=1 td=0.5u
+if tdet > 0.5e-6
+  let tfrom = tdet - 1.093e-9
+  let vtank = v(tank_p) - v(tank_n)
+  meas tran top max vtank from=$&tfrom to=$&tdet
+  meas tran bottom min vtank from=$&tfrom to=$&tdet
+  let threshold_mv = (top - bottom)/2*1000
+  echo threshold_mv = $&threshold_mv
+end
+
+alterparam first = 0
+reset
 tran 10p 10.38u 0 27p
 meas tran supply find v(vdd) at=0.1u
 let half = supply/2
@@ -188,8 +216,8 @@ delete all
 noise v(xdet.sense, xdet.rect) vac_p dec 20 1meg 20g
 let noise_uv = onoise_total*1e6
 echo compare_noise_uv = $&noise_uv
-if tran1.ramp_read = 1
-  let residual = abs(tran1.injection) + abs(tran1.offset) + noise_uv
+if tran2.ramp_read = 1
+  let residual = abs(tran2.injection) + abs(tran2.offset) + noise_uv
   echo compare_residual_uv = $&residual
 end
 .endc

@@ -3,9 +3,9 @@
 * one bank unit: MIM, series NMOS switch, MIM
 * The top plates face the switch, so the bottom plates' substrate capacitance sits on the tank
 * nets and the switch nodes carry as little fixed capacitance as possible.
-.subckt limqa_capbank_unit tank_p tank_n gate node_a node_b vss switch_width=10.5
-xcap_p node_a tank_p sky130_fd_pr__cap_mim_m3_1 W=4.77 L=4.77
-xcap_n node_b tank_n sky130_fd_pr__cap_mim_m3_1 W=4.77 L=4.77
+.subckt limqa_capbank_unit tank_p tank_n gate node_a node_b vss switch_width=10.5 mim_side=4.77
+xcap_p node_a tank_p sky130_fd_pr__cap_mim_m3_1 W={mim_side} L={mim_side}
+xcap_n node_b tank_n sky130_fd_pr__cap_mim_m3_1 W={mim_side} L={mim_side}
 xswitch node_a gate node_b vss sky130_fd_pr__nfet_01v8 L=0.15 W={switch_width} nf=1 ad={0.29*switch_width} as={0.29*switch_width} pd={2*(switch_width+0.29)} ps={2*(switch_width+0.29)}
 .ends limqa_capbank_unit
 
@@ -116,10 +116,12 @@ xlevel_n0 level0 gate0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1
 * 0.35/R of differential loss for each off bit, at most 7 uS (bit 3).
 xbias_a0 node_a0 level0 vss limqa_capbank_bias length=43.2
 xbias_b0 node_b0 level0 vss limqa_capbank_bias length=43.2
+* The low bits' MIMs are 10 nm larger than bit 3's, which keeps the step from code 7 to 8 in
+* line with the rest, and under 2% of the tank at ff with the passives high.
 * Switch widths differ by bit to even out the off-state capacitance a unit sees in the drawn bank.
 * Bit 3 shares its node wiring among eight units and the low bits among few, so bit 3 gets the
 * widest switches. Without that wiring the schematic's bit 3 steps come out about 4% light.
-xunit0_0 tank_p tank_n gate0 node_a0 node_b0 vss limqa_capbank_unit switch_width=10.5
+xunit0_0 tank_p tank_n gate0 node_a0 node_b0 vss limqa_capbank_unit switch_width=10.5 mim_side=4.78
 
 * bit 1
 xbuffer_p1 cap_b1 cap1 rail vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -130,8 +132,8 @@ xlevel_p1 level1 gate1 off_level off_level sky130_fd_pr__pfet_01v8_lvt L=0.35 W=
 xlevel_n1 level1 gate1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_a1 node_a1 level1 vss limqa_capbank_bias length=25.2
 xbias_b1 node_b1 level1 vss limqa_capbank_bias length=25.2
-xunit1_0 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.5
-xunit1_1 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.5
+xunit1_0 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.5 mim_side=4.78
+xunit1_1 tank_p tank_n gate1 node_a1 node_b1 vss limqa_capbank_unit switch_width=11.5 mim_side=4.78
 
 * bit 2
 xbuffer_p2 cap_b2 cap2 rail vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -142,10 +144,10 @@ xlevel_p2 level2 gate2 off_level off_level sky130_fd_pr__pfet_01v8_lvt L=0.35 W=
 xlevel_n2 level2 gate2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_a2 node_a2 level2 vss limqa_capbank_bias length=16.25
 xbias_b2 node_b2 level2 vss limqa_capbank_bias length=16.25
-xunit2_0 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
-xunit2_1 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
-xunit2_2 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
-xunit2_3 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13
+xunit2_0 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13 mim_side=4.78
+xunit2_1 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13 mim_side=4.78
+xunit2_2 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13 mim_side=4.78
+xunit2_3 tank_p tank_n gate2 node_a2 node_b2 vss limqa_capbank_unit switch_width=13 mim_side=4.78
 
 * bit 3
 xbuffer_p3 cap_b3 cap3 rail vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -5,6 +5,8 @@ set capbank_fixed_side 12.76
 
 namespace eval capbank {
     variable unit_side 4.77
+    # MIM side per bit, as in the schematic
+    variable mim_side {4.78 4.78 4.78 4.77}
     variable pitch 5.65
     # switch width per bit, as in the schematic
     variable switch_width {10.5 11.5 13 15.7}
@@ -157,8 +159,8 @@ proc capbank::pair {x p_y n_y p_width n_width {n_source_y ""}} {
 }
 
 proc limqa_capbank_draw {outdir fixed_side} {
-    namespace upvar ::capbank unit_side unit_side pitch pitch switch_width switch_width slots slots drops drops \
-        bias_length bias_length level_width level_width
+    namespace upvar ::capbank unit_side unit_side mim_side mim_side pitch pitch switch_width switch_width \
+        slots slots drops drops bias_length bias_length level_width level_width
     load limqa_capbank -force
     snap internal
 
@@ -193,8 +195,9 @@ proc limqa_capbank_draw {outdir fixed_side} {
         set half [expr {$width / 2.0}]
 
         # MIMs with their top plates toward the switch
-        capbank::place mim_a$index $x $mim_y 270 sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side
-        capbank::place mim_b$index $x [expr {-$mim_y}] 90 sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side
+        set mim [lindex $mim_side $bit]
+        capbank::place mim_a$index $x $mim_y 270 sky130_fd_pr__cap_mim_m3_1 w $mim l $mim
+        capbank::place mim_b$index $x [expr {-$mim_y}] 90 sky130_fd_pr__cap_mim_m3_1 w $mim l $mim
         foreach side {-1 1} {
             set device [expr {$x + 0.55 * $side}]
             capbank::place switch$index[expr {$side < 0 ? "l" : "r"}] $device 0 0 sky130_fd_pr__nfet_01v8 \
