@@ -129,3 +129,15 @@ def test_make_datasheet_in_a_fresh_clone_says_what_to_run(tmp_path):
     assert "Run make signoff first" in result.stderr
     assert "pip" not in result.stdout + result.stderr
     assert not (tmp_path / "build").exists()
+
+
+# crossings in the blocks' own configurations
+
+def test_crossing_corner_in_words():
+    assert datasheet.corner_text("limqa_detector", "ff_phigh") == "ff, 1.98 V, 85 °C, passives high"
+    assert datasheet.corner_text("limqa_detector", "ss_hot") == "ss, 1.62 V, 85 °C, passives typical"
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_text("limqa_detector", "nokit_corner")

@@ -63,16 +63,18 @@ PORTS = [
     ("out_p, out_n", "out", "buffer outputs, DC between about 0.7 V (ss, cold, 1.62 V) and 1.1 V"),
     ("iref", "in", "10 µA reference current sunk into the core"),
     ("tail[4:0]", "in", "negative-gm code from limqa_cal"),
-    ("cap[3:0]", "in", "capacitor-bank code from limqa_cal, the searched code or cap_in passed through"),
+    ("cap[3:0]", "in", "capacitor-bank code from limqa_cal (the searched code, or cap_in passed through)"),
     ("det_en", "in", "enables the detector's comparator, from limqa_cal"),
     ("az", "in", "auto-zeroes the comparator, from limqa_cal, high only in tail-off cycles and on code a"),
     ("cmp", "in", "puts the comparator in compare mode, from limqa_cal, high only in capacitor trials"),
     ("det", "out", "comparator output to limqa_cal, high while the tank envelope is above threshold"),
     ("clk, rst_n", "in", "10 MHz clock and active-low reset of limqa_cal"),
     ("start, mode", "in", "start a calibration, select NARROW (1) or WIDE (0)"),
-    ("track, cap_in[3:0]", "in", "search the bank code at each calibration (1), or pass cap_in through (0)"),
+    ("track", "in", "searches the bank code at each calibration (1), or passes cap_in through (0); read when a "
+     "calibration starts"),
+    ("cap_in[3:0]", "in", "static bank code, used with track low and restored after an error"),
     ("burst", "out", "asks the source for its input burst at the start of each trial"),
-    ("burst_level", "out", "asks for the capacitor trials' continuous level instead of the negm burst"),
+    ("burst_level", "out", "asks for the capacitor trials' continuous level instead of the 60 ns negm burst"),
     ("done, error, code[4:0]", "out", "calibration finished, no valid onset found, held code"),
 ]
 
@@ -706,6 +708,31 @@ Calibrating at one end of the range and using the part at the other end gives:
 """
 
 
+def corner_text(config, name):
+    """A corner of a configuration's own file in words, such as 'ff, 1.98 V, 85 °C, passives high'."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    with open(path, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+    if name not in corners:
+        raise DatasheetError(f"{path} has no corner {name}")
+    corner = corners[name]
+    passives = corner.get("res", "typical")
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} °C, passives {passives}"
+
+
+def crossing_rows(run):
+    """Rows that a block's configuration also holds at corners beyond tt, ss and ff."""
+    lines = []
+    for config in CONFIGS:
+        rows = read_rows(config)
+        for row, text in zip(rows, figure_texts(rows)):
+            values = run.row_values(config, row["name"])
+            for corner in sorted(name for name in values if name not in CORNERS):
+                lines.append([text, row_view(row), limit_text(row), corner_text(config, corner),
+                              range_text(values[corner])])
+    return lines
+
+
 def current_text(run):
     values = run.row_values("limqa", "idd_narrow"), run.row_values("limqa", "idd_wide")
     detector = run.row_values("limqa", "detector_current")
@@ -792,6 +819,12 @@ def write_datasheet(run, run_name, results, models, narrow, drifts, curves, trac
     ports = table(["pin", "dir", "function"], PORTS)
     conditions = table(["condition", "value"], CONDITIONS)
     verdict = run.reports["limqa"]["verdict"]
+    crossing_lines = crossing_rows(run)
+    crossings = ""
+    if crossing_lines:
+        crossings = ("Two blocks' configurations also hold their rows at crossings of the process, supply, "
+                     "temperature and passive ranges, on the block's full extraction:\n\n"
+                     + table(["figure", "view", "limit", "crossing", "value"], crossing_lines) + "\n\n")
     onsets = curves["onsets"]
     narrow_caption = ", ".join(f"{corner} tail {narrow[corner]['held']} cap {narrow[corner]['cap']}"
                                for corner in CORNERS)
@@ -813,7 +846,8 @@ on SKY130 at 1.8 V. A cascoded gain stage drives an LC tank on an off-core 27 nH
 cross-coupled NMOS slices add a negative conductance across the tank, and the loaded Q rises from the
 coil's own value of about 20 to a calibrated 40 to 150 with at least 21 dB of gain. An on-chip state
 machine (limqa_cal) finds the tail code at which the tank starts to oscillate and holds the code two
-below it. In WIDE mode the slices are off, and the tank runs at its own Q for acquisition. A 4-bit capacitor bank, set once on the cap pins, centres the tank on 915 MHz.
+below it. In WIDE mode the slices are off, and the tank runs at its own Q for acquisition. A 4-bit capacitor bank centres the tank on 915 MHz. limqa_cal drives its code, cap[3:0], from cap_in with
+track low, or from its own search with track high.
 
 {block_diagram()}
 
@@ -830,7 +864,7 @@ mismatch samples at tt) shows their range. Stretch rows gate nothing.
 
 {table(["figure", "view", "limit", "tt", "ss", "ff", "status"], results)}
 
-The figures are from the {run_name}, whose verdict was {verdict}.
+{crossings}The figures are from the {run_name}, whose verdict was {verdict}.
 
 ## Pins
 
@@ -840,7 +874,8 @@ The figures are from the {run_name}, whose verdict was {verdict}.
 
 {conditions}
 
-The tank centre is set by the cap pins. The best capacitor code at each corner of the run was
+The tank centre is set by cap[3:0], which limqa_cal drives from cap_in with track low, or from its own
+search with track high. The best capacitor code at each corner of the run was
 {", ".join(f"{narrow[corner]['cap']} at {corner}" for corner in CORNERS)}.
 
 {calibration_text(trace, run, run_name)}
