@@ -277,6 +277,21 @@ Bank step took microseconds to settle under a running source
    ss), and the worst code is still 15 at 41.9 µS, where every bit is on. The
    bank draws 5.5 to 9 µA instead of 1.4 µA.
 
+Bank step 2.02% at ff with the passives high
+   The step from code 7 to 8 sat 2 to 7% above the others at every corner,
+   and at ff with the passives high it read 2.02% of 1.12 pF against 2.0%
+   (the others 1.86 to 1.91%, ``signoff sim signoff/limqa_capbank.toml
+   capbank``). Bit 3's MIMs at 4.76 µm brought it to 1.94%, but they moved
+   codes 8 to 15 up by about 0.03%, and at ff the system bench's searched
+   code 13 went from 0.558 to 0.589% off and its extra error from 0.452 to
+   0.515 points, so that trim was left out. The low bits' MIMs went to
+   4.78 µm instead, which moves the codes that use them down. In ``make
+   signoff`` on commit 676d4dd the steps are 1.54 to 1.59% at tt, 1.82 to
+   1.88% at ss, 1.29 to 1.35% at ff and 1.87 to 1.95% at ff with the passives
+   high, the loss is at most 44.5 µS, code 15 sits 0.75% below 915 MHz at ff
+   and code 0 0.80% above it at ss, and the system bench's searched code 13
+   at ff sits 0.536% off with 0.406 points of extra error.
+
 Detector
 --------
 
@@ -429,6 +444,51 @@ Compare residual ten times what the fine trials need
    (a differential first stage with a matched reference switch) and quieter
    bias networks are the next steps.
 
+Threshold 23 mV from rest at ff with the passives high
+   With det_en low the comparator's first stage is off, and sense floats to
+   about 0.35 V by leakage, 0.3 V below its trip point at ff. The first
+   auto-zero of a calibration pulls it up and, through the 3.2 pF of xcc,
+   lifts rect by about 0.2 V, which the rectifier's one-unit tail takes
+   longer than the two auto-zero cycles to pull back. When az falls, sense is
+   still about 3 mV short of its trip point and rect is still falling, so
+   the comparator needs about 6 mV of rect rise. On the drawn detector at ff
+   with the passives high the threshold from rest reads 23.3 mV, and the
+   18 mV ring of the first trial reads low, against 16.2 mV after a later
+   auto-zero (``signoff sim signoff/limqa_detector.toml detector``). The
+   detector bench used to measure only after its third auto-zero and missed
+   it. It now also measures the threshold from rest, and limqa_detector.toml
+   runs it at ff with the passives high and at ss, 1.62 V and 85 °C (17.7 mV
+   from rest there).
+
+   A small NMOS that holds sense at vrep while det_en is low mends it. The
+   first auto-zero then starts 10 to 55 mV from the trip point, and the
+   threshold from rest reads 16.7 mV at ff with the passives high with both
+   hold rows met. Compare mode, though, moved with every placement we drew,
+   and each worsened one of its listed figures (limqa's detector bench, the
+   samples on the old extraction's mismatch draws with the new device
+   last):
+
+   - at the end of the comparator's NMOS row, source toward the sense dummy,
+     the residual at ss rose from 495 to 550 µV;
+   - turned, so that its sense end meets the dummy, the residual at ss fell
+     to 430 µV, but its gate track beside az_b added 2.2 fF to az_b, the
+     injection grew by 4% at tt and ff, and two samples went from 2 to 3
+     wrong decisions and one from 0 to 1;
+   - with the gate track at the top of the row, or beside ibias, the
+     decisions held, but at ss the first stage no longer crossed its
+     auto-zeroed level in the compare ramp, so the residual could not be
+     measured (at maximum steps of 26, 27 and 28 ps);
+   - in a row of its own under the comparator, the residual at ss was 558 to
+     573 µV over steps of 26 to 28 ps, against 484 to 519 µV for the drawn
+     detector.
+
+   The switch alone, added as the last device of the old extraction, changed
+   no decision on the same draws, so the wiring around the az switches is
+   what moves them. The rest switch is therefore left out, and the threshold
+   and hold rows at ff with the passives high are on the pending list. It
+   will be tried again with the matched compare stage that the residual
+   needs.
+
 Calibration logic
 -----------------
 
@@ -489,95 +549,106 @@ Device stress of 2.11 V at ff
 Crossings
 ---------
 
-The core and the calibration loop were run once at the crossings that the
-specification's ranges allow, with limqa_negm and limqa_capbank extracted and
-the rest schematic, by ``python3 -m limqa.sim --corner CROSSING --mode
-narrow`` (narrow bench with a calibration, then the WIDE AC and .noise). The
-detector bench ran at the same crossings with ``tools/blocksim CROSSING
-benches/detector.sp``, and the start-up bench with ``tools/blocksim``. No
-case missed a row, so none was added.
+Each drawn block's own bench was run once at the crossings that the
+specification's ranges allow, and at ss, 1.62 V and 85 °C, on the block's full
+extraction (the bank, gain stage and buffer with their resistance), from
+temporary copies of the blocks' configurations with the crossings added as
+corners (``signoff sim``, blocks and benches as on commit 3d8342b). Every
+block row holds at every crossing except the detector's at ff with the
+passives high, where the threshold from rest reads 23.3 mV and the first
+trial's 18 mV ring reads low (see Detector). limqa_detector.toml and
+limqa_capbank.toml keep that crossing, and the detector ss at 85 °C, as
+corners of their own, so CI runs them.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
-     - cap code
-     - reach (%)
-     - onset / held
-     - gain (dB)
-     - Q
-     - fc error (%)
-     - WIDE BW (MHz)
-     - WIDE NF (dB)
-     - det threshold (mV)
-   * - ss, 1.98 V, −40 °C
-     - 1
-     - 0.87 high
-     - 5 / 2
-     - 26.3
-     - 48.4
-     - 0.06
-     - 37.8
-     - 3.43
-     - 11.35
-   * - ff, 1.62 V, 85 °C
-     - 14
-     - 0.62 low
-     - 6 / 4
-     - 29.1
-     - 95.1
-     - 0.02
-     - 39.1
-     - 5.77
-     - 13.04
-   * - ss, passives low
-     - 14
-     - 0.58 low
-     - 5 / 3
-     - 30.0
-     - 79.8
-     - 0.03
-     - 38.8
-     - 3.62
-     - 10.26
-   * - ff, passives high
-     - 1
-     - 1.12 high
-     - 5 / 3
-     - 25.8
-     - 61.4
-     - 0.16
+     - gain gm/ID (1/V)
+     - negm step (µS)
+     - bank step (%)
+     - bank loss, worst code (µS)
+     - buffer gain (dB)
+     - det threshold, from rest / after an auto-zero (mV)
+     - det at 18 / 6 mV
+     - det current (µA)
+     - bias error, worst (%)
+   * - ss, 1.98 V, −40 °C, passives high
+     - 19.7
+     - 66.9 to 67.1
+     - 1.83 to 1.89
      - 37.9
-     - 5.54
-     - 13.88
+     - −2.03
+     - 13.9 / 14.3
+     - high / low
+     - 173
+     - 0.45
+   * - ff, 1.62 V, 85 °C, passives low
+     - 15.5
+     - 52.2
+     - 1.28 to 1.34
+     - 28.0
+     - −2.45
+     - 15.1 / 13.8
+     - high / low
+     - 258
+     - 0.78
+   * - ss, 1.62 V, −40 °C, passives low
+     - 19.9
+     - 64.9 to 65.1
+     - 1.24 to 1.29
+     - 24.9
+     - −2.23
+     - 13.0 / 12.5
+     - high / low
+     - 205
+     - 2.20
+   * - ff, 1.98 V, 85 °C, passives high
+     - 15.4
+     - 53.5
+     - 1.87 to 1.95
+     - 44.5
+     - −2.27
+     - **23.3** / 16.2
+     - **low** / low
+     - 211
+     - 0.53
    * - tt, passives high
-     - 1
-     - 0.91 high
-     - 5 / 3
-     - 27.3
-     - 67.2
-     - 0.02
-     - 37.8
-     - 4.71
-     - 12.62
+     - 17.3
+     - 57.0 to 57.1
+     - 1.85 to 1.90
+     - 41.9
+     - −2.23
+     - 14.3 / 14.6
+     - high / low
+     - 189
+     - 0.56
    * - tt, passives low
-     - 14
-     - 0.57 low
-     - 5 / 3
-     - 27.2
-     - 63.3
-     - 0.11
-     - 38.7
-     - 4.70
-     - 11.14
+     - 17.2
+     - 57.0 to 57.1
+     - 1.26 to 1.31
+     - 24.7
+     - −2.23
+     - 12.8 / 12.8
+     - high / low
+     - 247
+     - 0.56
+   * - ss, 1.62 V, 85 °C, passives typical
+     - 15.2
+     - 49.2 to 49.4
+     - 1.51 to 1.57
+     - 39.8
+     - −2.60
+     - 17.7 / 15.1
+     - high / low
+     - 228
+     - 1.00
 
-The reach column is the nearer end of the bank (code 0 above 915 MHz, or code
-15 below it). The detector's hold cases read high at 18 mV and low at 6 mV at
-every crossing, its current is 167 to 246 µA, and the start-up bench reaches
-90% of the loop current before the end of the ramp at each of them. At ss and
-1.98 V the calibration held one code lower than the onset less two (margin 3),
-because the detector calls a barely stable code oscillating, which costs Q on
-the safe side (48.4).
+The core with its calibration was run at the crossings only before the gain
+stage, buffer, detector and bias were drawn, with the bank's capacitance
+extraction. No row missed there, and the calibration held the onset less two
+at every crossing except ss at 1.98 V, where it held one code lower (Q 48.4).
+Those runs were not repeated on the drawn core.
 
 Benches
 -------

@@ -621,3 +621,11 @@ figures are in the README.
        work.
      - the system bench's best_fc_error_pct, the narrow bench's fc_error
      - yes
+   * - 42
+     - At ff with the passives high the drawn detector's threshold from rest
+       read 23.3 mV and the bank's 7 to 8 step 2.02%.
+     - medium
+     - Low bits' MIMs at 4.78 µm (1.95%). A sense rest switch is left out
+       and pending.
+     - crossing corners in limqa_detector and limqa_capbank
+     - yes

@@ -51,7 +51,7 @@ BENCH_VIEWS = {
     "negm": "limqa_negm extracted", "capbank": "limqa_capbank extracted with resistance",
     "gain": "limqa_gain extracted with resistance", "buffer": "limqa_buffer extracted with resistance",
     "bias": "limqa_bias extracted",
-    "logic": "RTL", "flow": "stock flow", "model": "model",
+    "bankstep": "extracted", "logic": "RTL", "flow": "stock flow", "model": "model",
 }
 ROW_VIEWS = {"model_gain": "model vs extracted", "model_cal_code": "model vs extracted",
              "model_gnet": "model vs extracted"}
@@ -346,23 +346,27 @@ class Run:
     def row_values(self, config, name):
         return by_corner(self.values[config].get(name, []))
 
-    def results(self):
-        """One line per row: figure, view, limit, tt, ss, ff, status."""
-        lines = []
+    def rows(self):
+        """Every row of every configuration with its figure text and its values by corner."""
         for config in CONFIGS:
             rows = read_rows(config)
             for row, text in zip(rows, figure_texts(rows)):
-                values = self.row_values(config, row["name"])
-                cells = []
-                for corner in CORNERS:
-                    if corner in values:
-                        cells.append(range_text(values[corner]))
-                    elif corner in row_corners(row):
-                        cells.append("not measured")
-                    else:
-                        cells.append("")
-                status = row_status(row, self.reports[config], self.tables[config], bool(values))
-                lines.append([text, row_view(row), limit_text(row), *cells, status])
+                yield config, row, text, self.row_values(config, row["name"])
+
+    def results(self):
+        """One line per row: figure, view, limit, tt, ss, ff, status."""
+        lines = []
+        for config, row, text, values in self.rows():
+            cells = []
+            for corner in CORNERS:
+                if corner in values:
+                    cells.append(range_text(values[corner]))
+                elif corner in row_corners(row):
+                    cells.append("not measured")
+                else:
+                    cells.append("")
+            status = row_status(row, self.reports[config], self.tables[config], bool(values))
+            lines.append([text, row_view(row), limit_text(row), *cells, status])
         return lines
 
     def bench_folder(self, bench_name, corner):
@@ -723,13 +727,10 @@ def corner_text(config, name):
 def crossing_rows(run):
     """Rows that a block's configuration also holds at corners beyond tt, ss and ff."""
     lines = []
-    for config in CONFIGS:
-        rows = read_rows(config)
-        for row, text in zip(rows, figure_texts(rows)):
-            values = run.row_values(config, row["name"])
-            for corner in sorted(name for name in values if name not in CORNERS):
-                lines.append([text, row_view(row), limit_text(row), corner_text(config, corner),
-                              range_text(values[corner])])
+    for config, row, text, values in run.rows():
+        for corner in sorted(name for name in values if name not in CORNERS):
+            lines.append([text, row_view(row), limit_text(row), corner_text(config, corner),
+                          range_text(values[corner])])
     return lines
 
 

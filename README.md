@@ -36,17 +36,15 @@ temperature. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
-each configuration in `signoff/`) in a fresh clone of commit 9e4a486 with an
-empty HOME on 2026-12-24, at the corners tt (1.8 V, 27 °C), ss (1.62 V,
-−40 °C, res and cap high) and ff (1.98 V, 85 °C, res and cap low), with the
-calibration logic in the loop and the bank code searched in the system bench.
-Six configurations ended SIGNOFF PASS. limqa ended SIGNOFF FAIL on the stock
-flow alone: limqa_cal with the capacitor search filled the 70 µm die to 84%
-and detailed placement failed during CTS. Commit 3bc4e2b gives it a 100 µm
-die, and the flow rows below come from `signoff sim signoff/limqa.toml flow`
-on that commit; the whole CI was not run again on it. Every other row that
-failed is on the pending list. The view column says what was simulated.
+Every figure below is from `make signoff` (`signoff run` on each
+configuration in `signoff/`) on commit 676d4dd on 2026-12-25, at the corners
+tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, res and cap high) and ff (1.98 V,
+85 °C, res and cap low), with the calibration logic in the loop and the bank
+code searched in the system bench. The block configurations limqa_capbank
+and limqa_detector add ff with the passives high, and limqa_detector also ss
+at 1.62 V and 85 °C. Five configurations ended SIGNOFF PASS, and limqa and
+limqa_detector ended SIGNOFF OPEN, with every row that failed on the pending
+list. The view column says what was simulated.
 "extracted" means every block from its extraction,
 as the lighter copy that `make pex` writes (the bank with its resistance
 network, the gain stage and buffer with one effective series resistor on
@@ -54,20 +52,19 @@ each RF net), joined by `limqa_core`'s route and wire loads. A block name
 means that block's full extraction alone, and "model" means the Python model
 fitted from block simulations at the corner. The mismatch samples use the
 PDK's mismatch models with fixed seeds 1 to 8. The datasheet
-(`doc/datasheet.md`) is still the one built from the CI run of 6424e04, before
-the tracking mode; its generator now covers the tracking figures.
+(`doc/datasheet.md`) is built from the same run.
 
 | figure | view | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 26.3 | 27.9 | 28.8 | met |
-| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 26.5 | 29.1 | 30.3 | met |
-| NARROW loaded Q after calibration | extracted | 40 to 150 | 61.3 | 81.3 | 96.2 | met |
-| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 58.2 to 63.7 | | | met |
+| system gain, whole circuit with limqa_cal, 915 MHz tone (dB) | extracted | ≥ 21 | 26.3 | 27.8 | 28.9 | met |
+| NARROW gain after calibration, core input to buffer output (dB) | extracted | ≥ 21 | 26.5 | 29.1 | 30.2 | met |
+| NARROW loaded Q after calibration | extracted | 40 to 150 | 61.1 | 81.3 | 96.0 | met |
+| NARROW loaded Q, 8 mismatch samples at tt | extracted | 40 to 150 | 59.5 to 63.5 | | | met |
 | code margin, AC-pole onset minus calibrated code | extracted | ≥ 2 | 2 | 2 | 2 | met |
 | kick decay to 1% (µs) | extracted | ≤ 1 | 0.097 | 0.130 | 0.152 | met |
-| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.397 | 0.159 | 0.104 | met |
+| centre-frequency error, best capacitor code (%) | extracted | ≤ 0.5 | 0.369 | 0.167 | 0.129 | met |
 | bank reach, code 0 above 915 MHz (%) | extracted | ≥ 0.1 | 5.60 | 0.80 | 10.7 | met |
-| bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.12 | 11.1 | 0.72 | met |
+| bank reach, code 15 below 915 MHz (%) | extracted | ≥ 0.1 | 6.14 | 11.1 | 0.75 | met |
 | WIDE −3 dB bandwidth (MHz) | extracted | ≥ 30 | 39.3 | 38.4 | 39.9 | met |
 | WIDE noise figure, 100 Ω source at 290 K (dB) | extracted | ≤ 7 | 4.87 | 3.89 | 5.60 | met |
 | NARROW noise figure at the held code (dB) | extracted | | 4.97 | 3.98 | 5.72 | printed |
@@ -75,49 +72,58 @@ the tracking mode; its generator now covers the tracking figures.
 | supply current, WIDE (mA) | extracted | ≤ 3.2 | 1.43 | | | met |
 | largest device voltage during calibration (V) | extracted | ≤ 1.98 at ff | | | 1.923 | met |
 | searched bank code / best code from NARROW AC at the held code (system bench) | extracted | | 6 / 6 | 1 / 1 | 13 / 14 | printed |
-| centre error at the searched bank code (%) | extracted | ≤ 0.5 (own row) | 0.394 | 0.161 | 0.558 | not met at ff, listed in `signoff/pending` |
-| searched code's centre error above the best code's (points) | extracted | ≤ 0.1 (own row) | 0 | 0 | 0.452 | not met at ff, listed in `signoff/pending` |
-| tank amplitude at the searched code in the fine trials (mV) | extracted | | 22.8 | 25.5 | 20.2 | printed |
+| centre error at the searched bank code (%) | extracted | ≤ 0.5 (own row) | 0.366 | 0.169 | 0.536 | not met at ff, listed in `signoff/pending` |
+| searched code's centre error above the best code's (points) | extracted | ≤ 0.1 (own row) | 0 | 0 | 0.406 | not met at ff, listed in `signoff/pending` |
+| tank amplitude at the searched code in the fine trials (mV) | extracted | | 22.8 | 25.4 | 20.2 | printed |
 | envelope settle after a bank step under a running source (ns) | extracted | ≤ 300 (own row) | | 101 | 67 | met |
 | tank centre still owed by the switch nodes at the read (ppm) | extracted | ≤ 190 (own row) | | 39 | 2.6 | met |
 | wrong compare-mode decisions of six (detector bench) | extracted | 0 (own row) | 2 | 2 | 3 | not met, listed in `signoff/pending` |
 | wrong compare-mode decisions, 8 mismatch samples at tt | extracted | 0 (own row) | 0 to 2 | | | not met, listed in `signoff/pending` |
-| detector threshold on the tank (mV) | extracted | 6 to 18 | 13.3 | 14.0 | 13.9 | met |
-| detector threshold, 8 mismatch samples at tt (mV) | extracted | 6 to 18 | 12.6 to 15.3 | | | met |
+| detector threshold on the tank, from rest and after a later auto-zero (mV) | extracted | 6 to 18 | 13.2 to 13.3 | 14.0 to 14.2 | 13.9 to 14.8 | met |
+| detector threshold, 8 mismatch samples at tt (mV) | extracted | 6 to 18 | 12.6 to 15.2 | | | met |
 | det at the decision time, 18 mV ring after a 36 mV burst | limqa_detector | high | high | high | high | met, and in every sample |
 | det at the decision time, 6 mV ring after a 36 mV burst | limqa_detector | low | low | low | low | met, and in every sample |
 | detector current, det_en high (µA) | limqa_detector | ≤ 300 | 213 | 156 | 274 | met |
 | detector loop at 90% after a 0.5 µs ramp (µs after its end) | limqa_bias, limqa_detector | ≤ 1 | 0 | 0 | 0 | met |
 | gain stage gm/ID, each side at the pins (1/V) | limqa_gain with resistance | 14 to 22 | 17.3 | 19.9 | 15.4 | met |
 | negative-gm step, each of codes 0 to 16 (µS) | limqa_negm | 43 to 80 | 57.0 to 57.1 | 64.9 to 65.1 | 53.5 | met |
-| bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank with resistance | 1.0 to 2.0 | 1.53 to 1.62 | 1.81 to 1.89 | 1.28 to 1.39 | met |
-| bank loss, each of codes 0 to 15 (µS) | limqa_capbank with resistance | ≤ 52 | 18.1 to 32.2 | 20.6 to 41.9 | 16.4 to 25.9 | met |
+| bank step, each of codes 0 to 15 (% of 1.12 pF) | limqa_capbank with resistance | 1.0 to 2.0 | 1.54 to 1.59 | 1.82 to 1.88 | 1.29 to 1.35 | met |
+| bank loss, each of codes 0 to 15 (µS) | limqa_capbank with resistance | ≤ 52 | 18.1 to 32.3 | 20.6 to 42.0 | 16.4 to 26.0 | met |
 | buffer gain at 915 MHz into 0.25 pF a side (dB) | limqa_buffer with resistance | ≥ −3 | −2.23 | −2.23 | −2.27 | met |
-| detector threshold, the drawn detector alone (mV) | limqa_detector | 6 to 18 | 13.6 | 14.3 | 14.1 | met |
+| detector threshold, the drawn detector alone, from rest and after a later auto-zero (mV) | limqa_detector | 6 to 18 | 13.5 to 13.6 | 14.3 to 14.4 | 14.1 to 15.1 | met |
+| detector threshold, the drawn detector alone, from rest and after a later auto-zero, ff at 1.98 V and 85 °C with the passives high (mV) | limqa_detector | 6 to 18 | | | 16.2 to 23.3 | not met (23.3 from rest), listed in `signoff/pending` |
+| the same, ss at 1.62 V and 85 °C with typical passives (mV) | limqa_detector | 6 to 18 | | 15.1 to 17.7 | | met |
+| det at the decision time, 18 mV ring, first trial from rest, ff with the passives high | limqa_detector | high | | | low | not met, listed in `signoff/pending` |
+| bank step / loss, ff at 1.98 V and 85 °C with the passives high (% / µS) | limqa_capbank with resistance | ≤ 2.0 / ≤ 52 | | | 1.87 to 1.95 / 19.8 to 44.5 | met |
 | bias error, each output into its block's diode (%) | limqa_bias | ≤ 5 | 0.49 to 0.56 | 2.13 to 2.20 | 0.46 to 0.53 | met |
 | negative-gm step near the onset, onset−2 to onset (µS) | extracted | | 56.3 | 63.7 | 53.4 | printed |
 | held code / onset code / capacitor code | extracted | | 3 / 5 / 6 | 3 / 5 / 1 | 4 / 6 / 14 | printed |
-| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.140 | 0.147 | 0.277 | met |
+| model NARROW gain at its calibrated code against the transistors (dB, size of the difference) | model vs extracted | ≤ 1.5 | 0.141 | 0.147 | 0.278 | met |
 | model NARROW gain at its calibrated code (dB) | model | ≥ 21 (own row) | 26.4 | 29.0 | 30.0 | met |
-| model net tank conductance against the transistors' pole fit (µS, size of the difference) | model vs extracted | ≤ 3 (own row) | 1.42 | 1.11 | 1.81 | met |
+| model net tank conductance against the transistors' pole fit (µS, size of the difference) | model vs extracted | ≤ 3 (own row) | 1.44 | 1.11 | 1.82 | met |
 | tank conductance the model's block terms leave unexplained (µS, size) | model | ≤ 3 (own row) | 1.38 | 1.10 | 1.85 | met |
 | model calibration code against the transistor sweep's onset less two (codes) | model vs extracted | 0 (stretch) | 0 | 0 | 0 | met |
-| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −48.3 | −53.8 | −54.1 | not met, listed in `signoff/pending` |
+| NARROW input 1 dB compression point, available source power (dBm) | model | ≥ −45 (stretch) | −48.3 | −53.8 | −54.0 | not met, listed in `signoff/pending` |
 | failed checks of the calibration bench around the model | RTL | 0 | 0 | | | met |
 | outputs unknown after reset in Icarus | RTL | 0 | 0 | | | met |
-| worst extra centre error of the capacitor search on the model grid (points) | RTL | | 0.037 | | | printed |
+| worst extra centre error of the capacitor search on the model grid (points) | RTL | | 0.018 | | | printed |
 | detailed-route and DRC violations of limqa_cal in the stock flow | stock flow | 0 | 0 | | | met |
 | setup / hold slack at the slow corner, 5% derate (ns) | stock flow | ≥ 0 | 8.671 / 0.629 | | | met |
 | setup / hold slack at the fast corner, 5% derate (ns) | stock flow | ≥ 0 | 9.526 / 0.158 | | | met |
 
 Every block passes DRC (KLayout and Magic) and LVS in its own configuration:
 limqa_gain is 2394 µm², limqa_negm 6331, limqa_capbank 13442, limqa_buffer 644,
-limqa_detector 14956 and limqa_bias 1610. The startup figure reads 0 because
+limqa_detector 17305 and limqa_bias 1610. The startup figure reads 0 because
 the detector's loop reaches 90% of its current before the supply ramp ends.
-The crossings of the specification's ranges were run once outside CI, on the
-capacitance extraction of the bank with the other four blocks as schematic,
-and their figures are in the design notes; they were not repeated on the drawn
-core.
+Each block's own bench was also run once outside CI at the crossings of the
+specification's ranges and at ss, 1.62 V and 85 °C, on the block's full
+extraction, and the design notes give the figures. Every block row holds
+there except the detector's at ff with the passives high, where the threshold
+from rest reads 23.3 mV against 18 mV and the first trial's 18 mV ring reads
+low. Both are on the pending list. limqa_detector.toml and limqa_capbank.toml
+keep that crossing as a corner of their own, and the detector also ss at
+1.62 V and 85 °C (17.7 mV from rest). The core with its calibration was run at
+the crossings only before the other four blocks were drawn.
 
 Against the CI run of dfd2466, where the gain stage, buffer, detector and bias
 were schematic, the drawn core holds the same codes at every corner except
@@ -143,7 +149,8 @@ their overlap in limqa_cal (caught by logic_bench), a wrong gate net in the
 negm layout, bank switch contacts over part of the strip, and a bias mirror
 finger left out of the layout (caught by LVS). The figures not met are listed
 with their reasons in `signoff/pending`, which CI prints: the tracking rows at
-ff, the detector's compare rows and residual, the stretch compression point,
+ff, the detector's compare rows and residual, its threshold and first hold
+trial from rest at ff with the passives high, the stretch compression point,
 the detector's preamplifier output wiring, one own test case, and the CI time.
 
 ## Blocks
@@ -264,8 +271,8 @@ CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
 (8 cores) the CI run of 9e4a486, with the bank code searched in the system
-bench, took 53 minutes of wall time, of which limqa's spec check took 44.5.
-That is well over the plan's 30 minutes, and the miss is on the pending list.
+bench, took 53 minutes of wall time, of which limqa's spec check took 44.5,
+and `make signoff` alone on 676d4dd took 44.7 minutes. That is well over the plan's 30 minutes, and the miss is on the pending list.
 A time point of the core's transients now costs about 3.3 ms against about
 2.3 ms before the bank's follower and the detector's dummies, and each system
 run carries the 4.8 µs capacitor search, so the three system runs took 26 to
