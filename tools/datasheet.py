@@ -823,7 +823,7 @@ def write_datasheet(run, run_name, results, models, narrow, drifts, curves, trac
     crossing_lines = crossing_rows(run)
     crossings = ""
     if crossing_lines:
-        crossings = ("Two blocks' configurations also hold their rows at crossings of the process, supply, "
+        crossings = ("Some block configurations also hold their rows at crossings of the process, supply, "
                      "temperature and passive ranges, on the block's full extraction:\n\n"
                      + table(["figure", "view", "limit", "crossing", "value"], crossing_lines) + "\n\n")
     onsets = curves["onsets"]

@@ -70,7 +70,7 @@ Each line is a row of the specification or one of our own rows, at the corners t
 | tank differential amplitude at which det rises, after an auto-zero, on the drawn detector alone (mV) | limqa_detector extracted | 6 to 18 | 13.5 to 13.6 | 14.3 to 14.4 | 14.1 to 15.1 | pending: at ff with the passives high the threshold from rest reads 23.3 mV against 18 mV (16.2 mV after a later auto-zero; detector bench on the full extraction, signoff sim), because sense idles about 0.3 V below its trip point while det_en is low and the first auto-zero lifts rect through xcc by more than the rectifier's tail pulls back in two cycles; a rest switch that holds sense at vrep gives 16.7 mV, but five recorded placements each worsened a listed compare figure (LIMQA design notes, section Detector) |
 | largest error of any block's bias current against its nominal ratio to the 10 uA reference, each output into its own block's diode (%) | limqa_bias extracted | ≤ 5 | 0.491 to 0.564 | 2.13 to 2.20 | 0.456 to 0.526 | met |
 
-Two blocks' configurations also hold their rows at crossings of the process, supply, temperature and passive ranges, on the block's full extraction:
+Some block configurations also hold their rows at crossings of the process, supply, temperature and passive ranges, on the block's full extraction:
 
 | figure | view | limit | crossing | value |
 |---|---|---|---|---|
