@@ -36,8 +36,12 @@ temperature. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Every figure below is from `make signoff` (`signoff run` on each
-configuration in `signoff/`) on commit 676d4dd on 2026-12-25, at the corners
+Every figure below is from the CI run (`.ci/run`, which runs `signoff run` on
+each configuration in `signoff/`) in a fresh clone of commit 307c12d with an
+empty HOME on 2026-12-25. `make signoff` on commit 676d4dd, whose circuits
+and benches are the same, gave the same figures (the bank-step centre row
+differs in its fourth digit), and the datasheet is built from that run. The
+corners are
 tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, res and cap high) and ff (1.98 V,
 85 °C, res and cap low), with the calibration logic in the loop and the bank
 code searched in the system bench. The block configurations limqa_capbank
@@ -52,7 +56,7 @@ each RF net), joined by `limqa_core`'s route and wire loads. A block name
 means that block's full extraction alone, and "model" means the Python model
 fitted from block simulations at the corner. The mismatch samples use the
 PDK's mismatch models with fixed seeds 1 to 8. The datasheet
-(`doc/datasheet.md`) is built from the same run.
+(`doc/datasheet.md`) says which run it is built from.
 
 | figure | view | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -270,14 +274,14 @@ the pending list. The PDK is found under `$PDK_ROOT` (sky130A).
 CI (`.ci/run`) installs the system and Python packages it uses, builds the
 calibration logic and the layout, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this machine
-(8 cores) the CI run of 9e4a486, with the bank code searched in the system
-bench, took 53 minutes of wall time, of which limqa's spec check took 44.5,
-and `make signoff` alone on 676d4dd took 44.7 minutes. That is well over the plan's 30 minutes, and the miss is on the pending list.
+(8 cores) the CI run of 307c12d, with the bank code searched in the system
+bench, took 44 minutes of wall time, of which limqa's spec check took 37.
+That is well over the plan's 30 minutes, and the miss is on the pending list.
 A time point of the core's transients now costs about 3.3 ms against about
 2.3 ms before the bank's follower and the detector's dummies, and each system
-run carries the 4.8 µs capacitor search, so the three system runs took 26 to
-27 minutes each under load. Before that CI run, a narrow and a system run at
-ss were timed together, alongside a system run at ff and the logic bench:
+run carries the 4.8 µs capacitor search, so in the CI run of 9e4a486 the three
+system runs took 26 to 27 minutes each under load. Before that run, a narrow
+and a system run at ss were timed together, alongside a system run at ff and the logic bench:
 14.5 and 23.7 minutes, 38 together against the plan's 25.
 
 ## Layout of the repository
